@@ -8,11 +8,16 @@ PYTHON ?= python3
 
 all: rtl
 
-rtl: build/logic/dem_scrambler.vvp
+rtl: build/logic/dem_scrambler.vvp build/logic/dem_scrambler_cosim.vvp
 
 build/logic/dem_scrambler.vvp: rtl/dem_scrambler.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# co-simulation model for ngspice's d_cosim
+build/logic/dem_scrambler_cosim.vvp: rtl/dem_scrambler.sv rtl/dem_scrambler_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -19,6 +19,7 @@ Figures come from `signoff run signoff/geotrim.toml` in CI on this commit. Only 
 | scrambler_reset (unknown outputs) | 0 | 0 | RTL, Icarus |
 | permutation_balance | 1 % | 0.113 % | RTL, Icarus, one LFSR period |
 | Successive ordering pairs (own test) | 15 % | 8.05 % | RTL, Icarus, one LFSR period |
+| Co-simulation model in d_cosim (own test) | every output switches | all six element drives swing 1.2 V | RTL in ngspice with Icarus |
 | All transistor, model and flow rows | see the specification | not measured yet | open |
 
 ## Use
@@ -31,7 +32,7 @@ Pass the project's own tests:
 
     make test
 
-`make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing.
+`make` builds the scrambler's co-simulation model (build/logic/dem_scrambler_cosim.vvp) for ngspice's d_cosim, and `make sim BENCH=loop CORNER=tt` runs one bench at one corner while designing.
 
 ## Tools
 
