@@ -1,0 +1,153 @@
+* hold-phase loop gain of the OTA with its CMFB, differential and common mode
+
+* supply, references and hold-phase clocks through 50 ohm
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 50
+Vcm vcm_src 0 0.6
+Rcm vcm_src vcm 50
+Vdac dac_src 0 0.6
+Rdac dac_src dac 50
+Vp1 p1_src 0 0
+Rp1 p1_src p1 50
+Vp1b p1b_src 0 {vdd}
+Rp1b p1b_src p1b 50
+Vp2 p2_src 0 {vdd}
+Rp2 p2_src p2 50
+Vp2b p2b_src 0 0
+Rp2b p2b_src p2b 50
+
+* blocks
+Xbias vdd 0 vbp vbn vcmref vcmi vdd bias
+Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp vbn ota
+Xcmfb vdd 0 outp outn vcm vcmref cmc_fb p1 p1b p2 p2b cmfb
+
+* hold-phase network, per side one unit as feedback and three on the DAC
+XCFP outp xn cap_cmim w=11.55u l=11.55u
+XCDP1 xn dac cap_cmim w=11.55u l=11.55u
+XCDP2 xn dac cap_cmim w=11.55u l=11.55u
+XCDP3 xn dac cap_cmim w=11.55u l=11.55u
+XCTP xn dac cap_cmim w=2.6u l=2.6u
+XCFN outn xp cap_cmim w=11.55u l=11.55u
+XCDN1 xp dac cap_cmim w=11.55u l=11.55u
+XCDN2 xp dac cap_cmim w=11.55u l=11.55u
+XCDN3 xp dac cap_cmim w=11.55u l=11.55u
+XCTN xp dac cap_cmim w=2.6u l=2.6u
+* estimated switch and wire load on x
+Cwxp xp 0 30f
+Cwxn xn 0 30f
+
+* next stage, two 100 fF units per side
+XLP1 outp 0 cap_cmim w=8.17u l=8.17u
+XLP2 outp 0 cap_cmim w=8.17u l=8.17u
+XLN1 outn 0 cap_cmim w=8.17u l=8.17u
+XLN2 outn 0 cap_cmim w=8.17u l=8.17u
+* estimated comparator input and wire load
+Cwop outp 0 60f
+Cwon outn 0 60f
+
+* Loop breaks. Each has a series source (voltage injection) and a shunt source (current injection),
+* so the loop gain follows from two runs without loading errors. The 1 TH inductors give the DC
+* operating point that the p1 reset leaves (x at vcmi, outputs shorted at vcm, cmc at vcmref)
+* and are open in the sweep.
+Vzp ota_inp xp dc 0 ac 0
+Izp 0 ota_inp dc 0 ac 0
+Vzn ota_inn xn dc 0 ac 0
+Izn 0 ota_inn dc 0 ac 0
+Vzc cmc_ota cmc_fb dc 0 ac 0
+Izc 0 cmc_ota dc 0 ac 0
+Lxp xp vcmi 1T
+Lxn xn vcmi 1T
+Lop outp mid 1T
+Lon outn mid 1T
+Lcm mid vcm 1T
+Lcmc cmc_ota vcmref 1T
+
+.control
+save v(ota_inp) v(ota_inn) v(xp) v(xn) v(outp) v(outn) i(vzp) i(vzn) v(cmc_ota) v(cmc_fb) i(vzc)
+
+* differential, voltage then current injection
+alter @vzp[acmag] = 1
+alter @vzn[acmag] = 1
+alter @vzn[acphase] = 180
+ac dec 20 10k 10g
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+alter @izn[acphase] = 180
+ac dec 20 10k 10g
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+
+* common mode at cmc
+alter @vzc[acmag] = 1
+ac dec 20 10k 10g
+alter @vzc[acmag] = 0
+alter @izc[acmag] = 1
+ac dec 20 10k 10g
+
+* loop gains, T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv = -(ac1.v(xp) - ac1.v(xn)) / (ac1.v(ota_inp) - ac1.v(ota_inn))
+let idiff = (ac2.i(vzp) - ac2.i(vzn)) / 2
+let ti = idiff / (1 - idiff)
+let tdiff = (tv * ti - 1) / (tv + ti + 2)
+let tvc = -ac3.v(cmc_fb) / ac3.v(cmc_ota)
+let ticm = ac4.i(vzc) / (1 - ac4.i(vzc))
+let tcm = (tvc * ticm - 1) / (tvc + ticm + 2)
+let gain = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(ota_inp) - ac1.v(ota_inn))
+let freq = real(ac1.frequency)
+
+* crossover and margin
+* The sweep starts at 10 kHz because gate and junction leakage on x and cmc add a phase lead
+* below a few kHz. The margin is 180 less the phase distance from 0 at the first crossover.
+* A loop whose gain at 10 kHz is negative (regenerative) prints minus that distance instead.
+let npts = length(freq)
+foreach mode 1 2
+  if $mode = 1
+    let t = tdiff
+  else
+    let t = tcm
+  end
+  let mg = mag(t)
+  let ph = cph(t) * 180 / pi
+  let found = 0
+  let k = 0
+  while k < npts - 1
+    if found = 0
+      if mg[k] >= 1
+        if mg[k + 1] < 1
+          let w = log(mg[k]) / (log(mg[k]) - log(mg[k + 1]))
+          let fc = exp(log(freq[k]) + w * (log(freq[k + 1]) - log(freq[k])))
+          let phc = ph[k] + w * (ph[k + 1] - ph[k])
+          let phc = phc - 360 * floor((phc + 180) / 360)
+          if real(t[0]) > 0
+            let pmc = 180 - abs(phc)
+          else
+            let pmc = -abs(phc)
+          end
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if found = 1
+    if $mode = 1
+      let ugf_mhz = fc / 1e6
+      let pm_deg = pmc
+      echo "pm_deg = $&pm_deg"
+      echo "ugf_mhz = $&ugf_mhz"
+    else
+      let cm_pm_deg = pmc
+      let cm_ugf_mhz = fc / 1e6
+      echo "cm_pm_deg = $&cm_pm_deg"
+      echo "cm_ugf_mhz = $&cm_ugf_mhz"
+    end
+  else
+    echo "no crossover of loop $mode (1 differential, 2 common mode) between 100 Hz and 10 GHz"
+  end
+end
+let dc_gain_db = db(gain[0])
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

@@ -1,0 +1,129 @@
+"""Residue measurements of the stage benches: records, edges, reconstruction and jumps."""
+
+import math
+
+VREF = 0.4
+FULL_SCALE = 0.8
+
+
+class RecordError(ValueError):
+    """A simulation record that is missing, short or garbled."""
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from error
+    if len(lines) < 3:
+        raise RecordError(f"{path}: {len(lines)} lines")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
+    table = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        for name, field in zip(header, fields):
+            try:
+                value = float(field)
+            except ValueError as error:
+                raise RecordError(f"{path}:{number}: {field!r} is no number") from error
+            if not math.isfinite(value):
+                raise RecordError(f"{path}:{number}: {field!r}")
+            table[name].append(value)
+    time = table[header[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise RecordError(f"{path}: time does not increase")
+    return table
+
+
+def crossings(time, values, level, falling):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (falling and before > 0 >= after) or (not falling and before < 0 <= after):
+            share = before / (before - after)
+            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return found
+
+
+def sample(time, values, instant):
+    """Value at instant, linearly interpolated."""
+    if not time[0] <= instant <= time[-1]:
+        raise RecordError(f"instant {instant:.4g} s outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (instant - time[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def code_value(bits):
+    """Three-bit two's complement code from its bit levels (True for a one), LSB first."""
+    value = sum(1 << k for k, bit in enumerate(bits) if bit)
+    if value == 4:
+        raise RecordError("code -4 is never sent")
+    return value - 8 if value & 4 else value
+
+
+def cycles(table, vdd, start=0.0):
+    """(vin, D, r) of every cycle whose sampling edge (p1e falling) comes after start.
+
+    vin is sampled when p1e falls; D and r are read when p2e falls next.
+    """
+    time = table["time"]
+    half = vdd / 2
+    sampling = [t for t in crossings(time, table["p1e"], half, True) if t > start]
+    reading = crossings(time, table["p2e"], half, True)
+    vin = [p - n for p, n in zip(table["vinp"], table["vinn"])]
+    residue = [p - n for p, n in zip(table["outp"], table["outn"])]
+    records = []
+    for instant in sampling:
+        later = [t for t in reading if t > instant]
+        if not later:
+            break
+        read = later[0]
+        bits = [sample(time, table[f"code{k}"], read) > half for k in range(3)]
+        records.append((sample(time, vin, instant), code_value(bits), sample(time, residue, read)))
+    return records
+
+
+def ramp_error_pct(records, vref=VREF, full_scale=FULL_SCALE):
+    """100 max |vin - (D vref + r) / 4| / full scale, with no offset or gain fitted out."""
+    if not records:
+        raise RecordError("no cycles")
+    return 100 * max(abs(vin - (code * vref + residue) / 4) for vin, code, residue in records) / full_scale
+
+
+def residue_peak_pct(records, vref=VREF):
+    """100 max |r| / vref, so 100 is the edge of the back end's range."""
+    if not records:
+        raise RecordError("no cycles")
+    return 100 * max(abs(residue) for _, _, residue in records) / vref
+
+
+def jump_gain_error_pct(points, vref=VREF, gain=4.0):
+    """Gain error from the residue jumps at the three positive thresholds.
+
+    points holds, for each threshold, (vin, r) just below and (vin, r) just above it. The input's
+    own share of the step, gain times the input step, is added back, so each jump is the DAC step
+    at the threshold. The sum of the three jumps over 3 vref, less one, is the gain error.
+    """
+    if len(points) != 3:
+        raise RecordError(f"{len(points)} thresholds, 3 expected")
+    total = 0.0
+    for (vin_below, r_below), (vin_above, r_above) in points:
+        if vin_above <= vin_below:
+            raise RecordError(f"input {vin_above:.4g} V is not above {vin_below:.4g} V")
+        total += r_below - r_above + gain * (vin_above - vin_below)
+    return 100 * (total / (3 * vref) - 1)

@@ -1,0 +1,57 @@
+* fully differential two-stage Miller OTA with PMOS inputs
+.subckt ota vdd vss inp inn outp outn cmc vbp vbn
+
+* tail, 8x the 10 uA bias unit (W 8u L 1u)
+XMT tail vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+
+* input pair, about 0.7 uA/um for gm/Id near 15
+XM1A o1a inp tail tail sg13_lv_pmos w=60u l=0.5u ng=6
+XM1B o1b inn tail tail sg13_lv_pmos w=60u l=0.5u ng=6
+
+* first-stage loads, gates on the average of o1a and o1b
+* The loads and the second-stage devices share one density, so each output device mirrors 5x its load.
+XM3A ca cm1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+XM3B cb cm1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+XM4A o1a vcasn ca vss sg13_lv_nmos w=16u l=1u ng=4
+XM4B o1b vcasn cb vss sg13_lv_nmos w=16u l=1u ng=4
+
+* common-mode sense of the first stage
+* 500 kohm per side keeps the differential load light
+XRA1 o1a ra1 vss rppd w=0.5u l=240u
+XRA2 ra1 ra2 vss rppd w=0.5u l=240u
+XRA3 ra2 ra3 vss rppd w=0.5u l=240u
+XRA4 ra3 cm1 vss rppd w=0.5u l=240u
+XRB1 o1b rb1 vss rppd w=0.5u l=240u
+XRB2 rb1 rb2 vss rppd w=0.5u l=240u
+XRB3 rb2 rb3 vss rppd w=0.5u l=240u
+XRB4 rb3 cm1 vss rppd w=0.5u l=240u
+* 100 fF across each string so that cm1 still follows at the CM loop's crossover
+XCA o1a cm1 cap_cmim w=8.17u l=8.17u
+XCB o1b cm1 cap_cmim w=8.17u l=8.17u
+
+* cascode bias, replica of the loads at 10 uA
+* The 15 kohm lift leaves the loads about 0.15 V of drain voltage at every corner.
+XMBC vcasn vbp vdd vdd sg13_lv_pmos w=8u l=1u
+XMBD vcasn vcasn rc vss sg13_lv_nmos w=4u l=1u
+XRBC rc vss vss rppd w=1u l=58u
+
+* second stage, cascoded NMOS common source at 200 uA
+XM5A da o1a vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+XM5B db o1b vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+XM6A outp vcasn da vss sg13_lv_nmos w=80u l=1u ng=16
+XM6B outn vcasn db vss sg13_lv_nmos w=80u l=1u ng=16
+
+* second-stage sources, half fixed, half on cmc
+* A rising output common mode raises cmc and cuts the pull-up, the only inversion in that loop.
+XM7A outp vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+XM7B outn vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+XM8A outp cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+XM8B outn cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+
+* Miller compensation, about 270 fF and 1.5 kohm
+XCCA o1a za cap_cmim w=13.4u l=13.4u
+XRZA za outp vss rppd w=2u l=11u
+XCCB o1b zb cap_cmim w=13.4u l=13.4u
+XRZB zb outn vss rppd w=2u l=11u
+
+.ends ota
