@@ -35,3 +35,23 @@ Loop phase read off a low-frequency lead
 ----------------------------------------
 
 Gate and junction leakage on x and cmc give up to 60 degrees of phase lead at 100 Hz, so a phase referred to the first sweep point read a common-mode margin of 234 degrees. The loop bench now sweeps from 10 kHz and reads the margin from the wrapped phase.
+
+Ladder taps 25 mV low
+---------------------
+
+The first ladder had nine segments above its centre node and seven below, so every tap sat 25 mV low and the references' common mode was 0.575 V against the input's 0.6 V. That scales a dual-pair threshold, and the outer comparators missed the bench's window. The taps are now counted from the bottom, and each segment is an rppd of 2 by 15 um (2 kohm, 12.6 uA in all).
+
+Comparator hysteresis from the SR latch
+---------------------------------------
+
+The SR latch hung directly on the latch nodes dn and dp, whose load then depended on the state it held, which gave about 16 mV of hysteresis on a rising input. Inverters now buffer dn and dp into a NOR SR latch, so both nodes see the same load in reset.
+
+Kickback from a common comparator tail
+--------------------------------------
+
+With one clocked tail under both pairs, the tail fell by about 0.3 V when lat rose and each pair device pulled channel charge in proportion to its overdrive. The higher tap moved enough to pull the 250 mV thresholds about 60 mV toward zero. Dummy devices on lat to cancel that charge were far too sensitive. The clock switches now sit between the pairs and the latch, so the pair sources stay at vss, and the error without mismatch is at most 4 mV at tt and 8 mV at ss_cold.
+
+Comparator offset set by the switches and latch
+-----------------------------------------------
+
+With the switches above the pairs, the pairs start in triode, so small switches and latch devices set the offset and mismatch runs showed up to 60 mV. Switches of 8 by 0.5 um and latch devices of 4 by 0.5 um brought the worst draw to 36 mV at tt, still over the 30 mV row, and slowed the 1 mV decision to 1.3 ns at ss_cold and 1.5 ns at ss_hot. This is open.
