@@ -18,7 +18,7 @@ Rp2b p2b_src p2b 50
 
 * blocks
 Xbias vdd 0 vbp vbn vcmref vcmi vdd bias
-Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp vbn ota
+Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp vbn p1 p1b ota
 Xcmfb vdd 0 outp outn vcm vcmref cmc_fb p1 p1b p2 p2b cmfb
 
 * hold-phase network, per side one unit as feedback and three on the DAC

@@ -85,7 +85,7 @@ def cycles(table, vdd, start=0.0):
     half = vdd / 2
     sampling = [t for t in crossings(time, table["p1e"], half, True) if t > start]
     reading = crossings(time, table["p2e"], half, True)
-    vin = [p - n for p, n in zip(table["vinp"], table["vinn"])]
+    vin = [p - n for p, n in zip(table["vinp_src"], table["vinn_src"])]
     residue = [p - n for p, n in zip(table["outp"], table["outn"])]
     records = []
     for instant in sampling:

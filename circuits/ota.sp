@@ -1,5 +1,5 @@
 * fully differential two-stage Miller OTA with PMOS inputs
-.subckt ota vdd vss inp inn outp outn cmc vbp vbn
+.subckt ota vdd vss inp inn outp outn cmc vbp vbn p1 p1b
 
 * tail, 8x the 10 uA bias unit (W 8u L 1u)
 XMT tail vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
@@ -28,6 +28,13 @@ XRB4 rb3 cm1 vss rppd w=0.5u l=240u
 * 100 fF across each string so that cm1 still follows at the CM loop's crossover
 XCA o1a cm1 cap_cmim w=8.17u l=8.17u
 XCB o1b cm1 cap_cmim w=8.17u l=8.17u
+
+* first-stage equaliser on p1
+* The first stage holds its last differential state on the Miller caps while its inputs are
+* reset, and that state reaches x through the input pair's Cgd at the sampling edge. Shorting
+* o1a to o1b on p1 removes that memory of the previous residue.
+XMEN o1a p1 o1b vss sg13_lv_nmos w=2u l=0.13u
+XMEP o1a p1b o1b vdd sg13_lv_pmos w=2u l=0.13u
 
 * cascode bias, replica of the loads at 10 uA
 * The 15 kohm lift leaves the loads about 0.15 V of drain voltage at every corner.

@@ -54,4 +54,54 @@ With one clocked tail under both pairs, the tail fell by about 0.3 V when lat ro
 Comparator offset set by the switches and latch
 -----------------------------------------------
 
-With the switches above the pairs, the pairs start in triode, so small switches and latch devices set the offset and mismatch runs showed up to 60 mV. Switches of 8 by 0.5 um and latch devices of 4 by 0.5 um brought the worst draw to 36 mV at tt, still over the 30 mV row, and slowed the 1 mV decision to 1.3 ns at ss_cold and 1.5 ns at ss_hot. This is open.
+With the switches above the pairs, the pairs start in triode, so small switches and latch devices set the offset and mismatch runs showed up to 60 mV. Switches of 8 by 0.5 um and latch devices of 4 by 0.5 um brought the worst draw to 36 mV at tt, still over the 30 mV row, and slowed the 1 mV decision to 1.3 ns at ss_cold and 1.5 ns at ss_hot. The comparator was then rebuilt as a double-tail latch (next sections).
+
+Double-tail preamplifier discharged before the latch woke
+---------------------------------------------------------
+
+In the first double-tail cut, pairs of 8 by 0.5 um pulled the preamplifier outputs fn and fp to ground before the latch tail had switched on, and the coupling of that fall set the decision, with the wrong sign. Pairs of 4 by 1 um and a 3 by 3 um cap_cmim on each preamplifier output fixed it.
+
+Latch state leaking back as hysteresis
+--------------------------------------
+
+The latch nodes rise together to about 0.57 V before they part, which is where mid-rail buffers switch, so the SR latch's state leaked back into the decision as about 1 mV of hysteresis. Skewed buffers that switch near 0.8 V removed it.
+
+Latch offset from the length spread of minimum devices
+------------------------------------------------------
+
+With minimum-length latch devices the mismatch runs reached 37 mV, mostly from the 2 nm length spread of 0.13 um devices. A length of 0.25 to 0.3 um fixed it, while 0.5 um was too slow (1.9 ns at ss_hot).
+
+Ladder taps kicked by the pairs
+-------------------------------
+
+When lat rises, the pairs leave triode and give back about a third of their channel charge, which lifted both taps by 20 to 30 mV and, through the unequal gm of the high and low devices, moved the 250 mV thresholds out by 10 to 22 mV. A 600 fF cap_cmim from each reference input to vss inside the comparator brought the error to about 2.5 mV.
+
+Decision-time deck compared vectors, not names
+----------------------------------------------
+
+In the decision-time check deck, ``if $output eq th3`` compared the saved vectors th3 and th5 rather than their names, so one threshold was never found and the run ended on an empty alterparam. The branch now uses a counter.
+
+Non-overlap close to its limit at ss_hot
+----------------------------------------
+
+The first clock generator gave 1.42 ns of non-overlap at ss_hot against the 1.5 ns budget. The non-overlap delay's channel length went from 1.2 to 1.05 um, which gives 1.38 ns at ss_hot and 0.69 ns at ff_cold.
+
+lat fell after p1 rose
+----------------------
+
+The larger comparator switches raised the load on lat to about 0.5 pF, and lat fell 0.1 to 0.15 ns after p1 rose, so the comparators left reset while the input was still tracked. Larger lat buffers make lat fall 30 to 64 ps before p1 rises.
+
+Input read at the pins at the sampling edge
+-------------------------------------------
+
+The array check first read vin at the stage's input pins exactly at p1e's fall, where the top-plate switches kick the pins through the 50 ohm sources by about 0.25 mV, and showed 0.176 % error at ss_cold. The input is now read at the sources, the signal the stage must convert, in the array check and in the stage benches.
+
+No operating point for the whole stage
+--------------------------------------
+
+With the array in the deck, the DC operating point failed (NaN, then "timestep too small"), because the summing nodes, the bridge nodes and the DAC bottom plates connect only to capacitors and to switches that are off at t = 0. The stage benches now ramp the supply from 0 V in 100 ns with every node discharged (uic) and give the stage ten cycles to start, which also shows the bias start-up inside the stage.
+
+Residue remembered the previous cycle
+-------------------------------------
+
+The first 100-cycle ramp at tt gave 0.148 % of full scale. Each cycle after a change of code was 4.5 mV off in residue, and the residue at the end of sampling still held half of the previous cycle's. The first stage of the OTA keeps its differential state on the Miller caps while its inputs are reset, and that state reaches x through the input pair's Cgd when p1e falls. A p1 transmission gate across the first-stage outputs (o1a to o1b) now clears it, and the residue error of a 30-cycle ramp at tt dropped to 1.7 mV at most.

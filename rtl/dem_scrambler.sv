@@ -1,5 +1,5 @@
 // Zero-order DEM scrambler for the three 3-level DAC elements.
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 // A 15-bit LFSR (x^15 + x^14 + 1) advances 15 steps a cycle, and the first of its five 3-bit
 // fields below six picks one of the six orderings. Each field takes state bits k, k+5 and k+10,
 // so a field is made of bits that all change in one cycle and successive orderings are independent.

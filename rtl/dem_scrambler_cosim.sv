@@ -1,5 +1,8 @@
 // Scalar-port wrapper of the scrambler for ngspice's d_cosim with Icarus.
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
+// ngspice steps back by up to about 20 ps when it rejects a time step, and the shim reports any
+// step back longer than one tick of this precision, so the precision is 100 ps. The logic has no
+// delays of its own.
 module dem_scrambler_cosim (
     input  logic clk_logic, rst_n, freeze,
     input  logic th0, th1, th2, th3, th4, th5,

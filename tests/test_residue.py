@@ -120,7 +120,7 @@ def synthetic_table(path, vdd=1.2, cycles=4):
         drives = [vdd * (cycle % 2)] * 6
         rows.append([t, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + r / 2, 0.6 - r / 2, p1e, p2e]
                     + [vdd * bit for bit in bits] + drives)
-    names = ["time", "vinp", "vinn", "outp", "outn", "xstage.p1e", "xstage.p2e", "code0", "code1", "code2",
+    names = ["time", "vinp_src", "vinn_src", "outp", "outn", "xstage.p1e", "xstage.p2e", "code0", "code1", "code2",
              "pos0", "pos1", "pos2", "neg0", "neg1", "neg2"]
     path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
     return names

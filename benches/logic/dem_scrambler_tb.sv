@@ -1,5 +1,5 @@
 // Self-checking testbench of the DEM scrambler against a bit-serial reference model.
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 module dem_scrambler_tb;
 
   localparam int PERIOD = 32767;

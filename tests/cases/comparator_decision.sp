@@ -57,6 +57,9 @@ meas tran supply find v(vdd) at=10n
 let half = supply/2
 
 * thresholds from the staircase
+* The branch below goes by a counter, because "$output eq th3" compares the saved
+* vectors th3 and th5 and is true whenever both outputs start in the same state.
+let which = 3
 foreach output th3 th5
   let first = 30
   let cycle = 29
@@ -78,11 +81,12 @@ foreach output th3 th5
   end
   let offset = 0.4m*first - 6m
   echo "comparator $output: threshold $&offset V from nominal"
-  if $output eq th3
+  if which = 3
     let found3 = 0.05 + offset
   else
     let found5 = 0.25 + offset
   end
+  let which = 5
 end
 alterparam found3 = $&found3
 alterparam found5 = $&found5

@@ -1,0 +1,150 @@
+"""Deck writing and ngspice runs for the benches built on the whole stage."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import residue  # noqa: E402
+
+MODEL = ROOT / "build/logic/dem_scrambler_cosim.vvp"
+# Trapezoidal steps at the default tolerance move no residue by more than 0.02 mV against
+# gear at reltol=1e-4, at a third of the cost.
+OPTIONS = "method=trap reltol=1e-3"
+SAVED = ["vinp_src", "vinn_src", "outp", "outn", "xstage.p1e", "xstage.p2e", "code0", "code1", "code2",
+         "pos0", "pos1", "pos2", "neg0", "neg1", "neg2"]
+
+
+class Run:
+    """One corner's run folder, supply and sign-off files, from signoff's environment."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as error:
+            sys.exit(f"{error.args[0]} is not set: run this bench through signoff")
+        self.fs_mhz = float(os.environ.get("SIGNOFF_FS_MHZ", "10"))
+        if not MODEL.exists():
+            sys.exit(f"{MODEL} is missing: run make first")
+
+    def header_at(self, vdd, temp):
+        """A copy of signoff's header at another supply and temperature, same process."""
+        text = Path(self.header).read_text()
+        text, temps = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp:g}", text)
+        text, supplies = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+        if temps != 1 or supplies != 1:
+            sys.exit(f"{self.header}: expected one .temp and one .param vdd line")
+        path = self.folder / f"header_{vdd:g}v_{temp:g}c.spice"
+        path.write_text(text)
+        return path
+
+    def deck(self, name, title, sources, tstop_ns, step_ns, measures=(), options="", header=None):
+        """Writes NAME.sp: header, cells, the stage, its fixture, the given sources and a run."""
+        link = self.folder / MODEL.name
+        if not link.exists():
+            link.symlink_to(MODEL)
+        columns = " ".join(SAVED)
+        lines = [
+            f"* {title}",
+            f".include {header or self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT}/circuits/subadc.sp",
+            f".include {ROOT}/circuits/stage.sp",
+            f".include {ROOT}/benches/stage/fixture.sp",
+            clock_source(self.fs_mhz),
+            *sources,
+            f".options {options or OPTIONS}",
+            f".tran {step_ns}n {tstop_ns}n uic",
+            ".save " + " ".join(f"v({node})" for node in SAVED) + " i(vdd) i(vrp) i(vrn)",
+            ".control",
+            "run",
+            *measures,
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.dat {columns}",
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+        return path
+
+    def simulate(self, deck):
+        """Runs ngspice on deck in the run folder; returns its output, and stops on any error."""
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = self.folder / (deck.stem + ".log")
+        log.write_text(result.stdout + result.stderr)
+        text = result.stdout + result.stderr
+        # The Icarus shim cannot step back when ngspice rejects a time step; it reports the few
+        # picoseconds of reversal and goes on, which moves no edge that the figures read.
+        failed = [line for line in text.splitlines()
+                  if (line.lower().startswith(("error", "fatal")) or "failed" in line.lower()
+                      or "timestep too small" in line.lower())
+                  and "time reversal" not in line]
+        if result.returncode != 0 or failed:
+            sys.exit(f"ngspice failed on {deck.name} (see {log}): {failed[:3]}")
+        return text
+
+    def table(self, name):
+        columns = ["time"] + SAVED
+        table = residue.read_table(self.folder / f"{name}.dat", columns)
+        table["p1e"] = table.pop("xstage.p1e")
+        table["p2e"] = table.pop("xstage.p2e")
+        return table
+
+
+def clock_source(fs_mhz):
+    """Square clock with 100 ps edges, high in the first half of each cycle."""
+    period = 1000.0 / fs_mhz
+    return f"Vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {period / 2 - 0.1:.4f}n {period:.4f}n)"
+
+
+def levels(logic_high, time_ns=None):
+    """PWL text for a logic input: a constant, or low until time_ns then high."""
+    if time_ns is None:
+        return f"dc {logic_high}"
+    return f"pwl(0 0 {time_ns}n 0 {time_ns + 0.1}n {logic_high})"
+
+
+def control_sources(vdd, trim_code, freeze, release_ns):
+    """Reset, freeze and trim inputs of the logic."""
+    sources = [f"Vrst rst_src 0 {levels(vdd, release_ns)}",
+               f"Vfreeze freeze_src 0 dc {vdd if freeze else 0}"]
+    for bit in range(4):
+        sources.append(f"Vtrim{bit} trim{bit}_src 0 dc {vdd if trim_code >> bit & 1 else 0}")
+    return sources
+
+
+def input_sources(points):
+    """Differential input about 0.6 V from (time_ns, vin) points."""
+    positive = " ".join(f"{t:.4f}n {0.6 + v / 2:.6f}" for t, v in points)
+    negative = " ".join(f"{t:.4f}n {0.6 - v / 2:.6f}" for t, v in points)
+    return [f"Vinp vinp_src 0 pwl({positive})", f"Vinn vinn_src 0 pwl({negative})"]
+
+
+def check_logic_moves(table, vdd):
+    """Every element drive must reach both levels, or the logic did not run."""
+    for name in ["pos0", "pos1", "pos2", "neg0", "neg1", "neg2"]:
+        values = table[name]
+        if max(values) < 0.9 * vdd or min(values) > 0.1 * vdd:
+            sys.exit(f"the logic's {name} never switched: the co-simulation did not run")
+
+
+def measured(text, name):
+    """Value of a 'name = number' line of ngspice's output; stops if it is missing."""
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0] == name and fields[1] == "=":
+            try:
+                return float(fields[2])
+            except ValueError:
+                break
+    sys.exit(f"ngspice printed no value for {name}")

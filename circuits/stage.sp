@@ -1,0 +1,42 @@
+* Geotrim front stage
+.subckt stage vdd vss clk vinp vinn vrefp vrefn vcm vrefp_ladder vrefn_ladder outp outn
++ th0 th1 th2 th3 th4 th5 pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3 clk_logic
+
+* bias and clocks
+Xbias vdd vss vbp vbn vcmref vcmi vdd bias
+Xclock vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic clockgen
+
+* sub-ADC
+Xsubadc vdd vss lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 subadc
+
+* element and trim drivers
+Xdrivers vdd vss p1 p1b p2 p2b p2d p2db pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3
++ dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 drivers
+
+* capacitor array
+Xarray vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p2 p2b
++ dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 array
+
+* amplifier
+* The feedback unit closes from outp to xp, so xp is the inverting input of outp.
+Xota vdd vss xn xp outp outn cmc vbp vbn p1 p1b ota
+Xcmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b cmfb
+
+* supply decoupling, 9 pF
+XCdec1 vdd vss cap_cmim w=55u l=55u
+XCdec2 vdd vss cap_cmim w=55u l=55u
+
+* estimated wire loads
+* input nets run to the array and six comparators, the output nets to the next stage
+Cw_vinp vinp vss 40f
+Cw_vinn vinn vss 40f
+Cw_outp outp vss 30f
+Cw_outn outn vss 30f
+Cw_xp xp vss 10f
+Cw_xn xn vss 10f
+Cw_vrefp vrefp vss 30f
+Cw_vrefn vrefn vss 30f
+Cw_vcm vcm vss 30f
+.ends stage
