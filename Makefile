@@ -4,7 +4,7 @@ BENCH  ?= loop
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rtl test signoff sim clean
+.PHONY: all rtl test signoff sim plots clean
 
 all: rtl
 
@@ -22,11 +22,15 @@ build/logic/dem_scrambler_cosim.vvp: rtl/dem_scrambler.sv rtl/dem_scrambler_cosi
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: rtl
 	signoff run $(CONFIG)
 
-sim:
+sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet curve, from the tt ramp of the last `make signoff`
+plots: build/signoff/geotrim/spec/stage/tt/ramp_cycles.csv
+	$(PYTHON) doc/plots.py $< doc/ramp_tt.png
 
 clean:
 	rm -rf build

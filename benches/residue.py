@@ -127,3 +127,14 @@ def jump_gain_error_pct(points, vref=VREF, gain=4.0):
             raise RecordError(f"input {vin_above:.4g} V is not above {vin_below:.4g} V")
         total += r_below - r_above + gain * (vin_above - vin_below)
     return 100 * (total / (3 * vref) - 1)
+
+
+def trim_code(error_pct, start, step_pct, codes=16):
+    """Trim code that cancels a gain error measured at code start.
+
+    A higher code adds feedback capacitance, so a positive error (gain high) asks for a higher
+    code, one step per step_pct.
+    """
+    if not math.isfinite(error_pct):
+        raise RecordError(f"gain error {error_pct!r}")
+    return min(codes - 1, max(0, start + round(error_pct / step_pct)))

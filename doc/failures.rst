@@ -105,3 +105,13 @@ Residue remembered the previous cycle
 -------------------------------------
 
 The first 100-cycle ramp at tt gave 0.148 % of full scale. Each cycle after a change of code was 4.5 mV off in residue, and the residue at the end of sampling still held half of the previous cycle's. The first stage of the OTA keeps its differential state on the Miller caps while its inputs are reset, and that state reaches x through the input pair's Cgd when p1e falls. A p1 transmission gate across the first-stage outputs (o1a to o1b) now clears it, and the residue error of a 30-cycle ramp at tt dropped to 1.7 mV at most.
+
+Co-simulation runs voided by the Icarus shim
+--------------------------------------------
+
+Every run of the settle deck was voided, because the Icarus shim of d_cosim printed "Error: time reversal" whenever ngspice rejected a time step after the logic had advanced (141 such steps back in four runs, the longest 21 ps). The shim reports only a step back longer than one tick of the simulation precision, so the scrambler, its wrapper and its testbench now use a precision of 100 ps. The logic has no delays of its own, and its integer-nanosecond testbench is unchanged.
+
+ngspice without the kit's device models
+---------------------------------------
+
+The first stage bench wrote its own ``.spiceinit`` into the run folder, which hid the one that signoff provides, so the PSP models were never loaded and every MOS card failed. The command benches now leave the start-up file to signoff.

@@ -98,6 +98,18 @@ def test_jump_points_in_wrong_order_fail():
         residue.jump_gain_error_pct(points[:2])
 
 
+# trim code
+
+@pytest.mark.parametrize("error, code", [(-0.2019, 7), (0.41, 10), (-0.09, 8), (0.11, 9), (-5.0, 0), (5.0, 15)])
+def test_trim_code_moves_against_the_error(error, code):
+    assert residue.trim_code(error, 8, 0.2) == code
+
+
+def test_trim_code_of_garbled_error_fails():
+    with pytest.raises(residue.RecordError):
+        residue.trim_code(float("nan"), 8, 0.2)
+
+
 # records and edges
 
 def synthetic_table(path, vdd=1.2, cycles=4):

@@ -44,7 +44,7 @@ def main():
     run = common.Run()
     search = run.header_at(SEARCH_VDD, SEARCH_TEMP)
     first = measure(run, "search", START_CODE, SEARCH_VDD, search)
-    code = min(15, max(0, START_CODE + round(first / STEP_PCT)))
+    code = residue.trim_code(first, START_CODE, STEP_PCT)
     check = measure(run, "check", code, SEARCH_VDD, search)
     final = measure(run, "gain", code, run.vdd, None)
     print(f"search_error_pct = {first:.4f}")
