@@ -12,22 +12,32 @@ XM1B o1b inn tail tail sg13_lv_pmos w=60u l=0.5u ng=6
 * The loads and the second-stage devices share one density, so each output device mirrors 5x its load.
 XM3A ca cm1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 XM3B cb cm1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-XM4A o1a vcasn ca vss sg13_lv_nmos w=16u l=1u ng=4
-XM4B o1b vcasn cb vss sg13_lv_nmos w=16u l=1u ng=4
+* 2 um cascodes run at a lower Vgs than the replica, which lifts ca and cb out of triode
+XM4A o1a vcasn ca vss sg13_lv_nmos w=32u l=2u ng=4
+XM4B o1b vcasn cb vss sg13_lv_nmos w=32u l=2u ng=4
 
 * common-mode sense of the first stage
-* 500 kohm per side keeps the differential load light
-XRA1 o1a ra1 vss rppd w=0.5u l=240u
-XRA2 ra1 ra2 vss rppd w=0.5u l=240u
-XRA3 ra2 ra3 vss rppd w=0.5u l=240u
-XRA4 ra3 cm1 vss rppd w=0.5u l=240u
-XRB1 o1b rb1 vss rppd w=0.5u l=240u
-XRB2 rb1 rb2 vss rppd w=0.5u l=240u
-XRB3 rb2 rb3 vss rppd w=0.5u l=240u
-XRB4 rb3 cm1 vss rppd w=0.5u l=240u
-* 100 fF across each string so that cm1 still follows at the CM loop's crossover
-XCA o1a cm1 cap_cmim w=8.17u l=8.17u
-XCB o1b cm1 cap_cmim w=8.17u l=8.17u
+* 2 Mohm per side keeps the differential load well below the input pair's gds
+XRA1 o1a ra1 vss rppd w=0.5u l=480u
+XRA2 ra1 ra2 vss rppd w=0.5u l=480u
+XRA3 ra2 ra3 vss rppd w=0.5u l=480u
+XRA4 ra3 ra4 vss rppd w=0.5u l=480u
+XRA5 ra4 ra5 vss rppd w=0.5u l=480u
+XRA6 ra5 ra6 vss rppd w=0.5u l=480u
+XRA7 ra6 ra7 vss rppd w=0.5u l=480u
+XRA8 ra7 cm1 vss rppd w=0.5u l=480u
+XRB1 o1b rb1 vss rppd w=0.5u l=480u
+XRB2 rb1 rb2 vss rppd w=0.5u l=480u
+XRB3 rb2 rb3 vss rppd w=0.5u l=480u
+XRB4 rb3 rb4 vss rppd w=0.5u l=480u
+XRB5 rb4 rb5 vss rppd w=0.5u l=480u
+XRB6 rb5 rb6 vss rppd w=0.5u l=480u
+XRB7 rb6 rb7 vss rppd w=0.5u l=480u
+XRB8 rb7 cm1 vss rppd w=0.5u l=480u
+* 200 fF across each string puts its pole and zero well below the output CM crossover.
+* With 100 fF the output CM loop peaked near 3 MHz and its margin fell to 64 degrees at ff_cold.
+XCA o1a cm1 cap_cmim w=11.55u l=11.55u
+XCB o1b cm1 cap_cmim w=11.55u l=11.55u
 
 * first-stage equaliser on p1
 * The first stage holds its last differential state on the Miller caps while its inputs are
@@ -37,7 +47,7 @@ XMEN o1a p1 o1b vss sg13_lv_nmos w=2u l=0.13u
 XMEP o1a p1b o1b vdd sg13_lv_pmos w=2u l=0.13u
 
 * cascode bias, replica of the loads at 10 uA
-* The 15 kohm lift leaves the loads about 0.15 V of drain voltage at every corner.
+* The 15 kohm lift leaves the loads about 30 mV and M5 15 to 25 mV above saturation at every corner.
 XMBC vcasn vbp vdd vdd sg13_lv_pmos w=8u l=1u
 XMBD vcasn vcasn rc vss sg13_lv_nmos w=4u l=1u
 XRBC rc vss vss rppd w=1u l=58u
@@ -45,13 +55,17 @@ XRBC rc vss vss rppd w=1u l=58u
 * second stage, cascoded NMOS common source at 200 uA
 XM5A da o1a vss vss sg13_lv_nmos w=40u l=0.5u ng=8
 XM5B db o1b vss vss sg13_lv_nmos w=40u l=0.5u ng=8
-XM6A outp vcasn da vss sg13_lv_nmos w=80u l=1u ng=16
-XM6B outn vcasn db vss sg13_lv_nmos w=80u l=1u ng=16
+* At 1.5 um the cascode's lower Vgs gives M5 20 mV more drain voltage, and M6 stays saturated
+* down to 0.39 V of output at ss_hot. Longer cascodes cost CM margin.
+XM6A outp vcasn da vss sg13_lv_nmos w=120u l=1.5u ng=16
+XM6B outn vcasn db vss sg13_lv_nmos w=120u l=1.5u ng=16
 
 * second-stage sources, half fixed, half on cmc
 * A rising output common mode raises cmc and cuts the pull-up, the only inversion in that loop.
-XM7A outp vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=10
-XM7B outn vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+* The fixed half is 2 um long for output resistance. The cmc half stays at 1 um because its gate
+* capacitance divides the CMFB sense caps.
+XM7A outp vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=10
+XM7B outn vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=10
 XM8A outp cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
 XM8B outn cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
 

@@ -115,3 +115,18 @@ ngspice without the kit's device models
 ---------------------------------------
 
 The first stage bench wrote its own ``.spiceinit`` into the run folder, which hid the one that signoff provides, so the PSP models were never loaded and every MOS card failed. The command benches now leave the start-up file to signoff.
+
+OTA loads at the edge of triode
+-------------------------------
+
+In the first OTA the first-stage loads and the second-stage NMOS sat up to 13 mV below saturation at every corner, so their gds/Id reached 1.2 per volt and about 2 dB of gain was lost (73.6 dB at tt, 71.7 dB at ss_hot against 74 dB). Cascodes of lower Vgs (2 um on the loads, 1.5 um on the second stage) lift the cascode sources by 20 to 40 mV with the same vcasn, and the gain is now 75.5 to 77.8 dB over the corners.
+
+Common-mode margin lost to longer cascodes
+------------------------------------------
+
+With 2 um second-stage cascodes the common-mode margin fell to 25 degrees at ff_cold. The output common-mode loop had a peak at 3 to 6 MHz from the first stage's averaging strings (resistance with its bypass cap), coupled to the output by the Miller caps. Strings of 2 Mohm per side with 200 fF across each move the peak below the crossover, for a common-mode margin near 97 degrees at some 3 degrees of differential margin, and the second-stage cascode stays at 1.5 um.
+
+Settling read while the stage was still starting
+------------------------------------------------
+
+The settle bench first stepped the input after eight cycles, and the schematic missed the settling row at ss_hot (0.21 %) and ss_cold (0.17 %), because a discharged stage takes about 1.2 us at the slow corners for its bias and output common mode to settle, so the step cycle and the long-hold cycle saw different operating points. At 20 MHz the eight cycles were even shorter than the bias start-up. The settle deck now warms up for 2 us whatever the clock rate and gives 0.0046 % at worst.
