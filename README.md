@@ -69,6 +69,8 @@ The OTA's first stage holds its own common mode through its loads, and the switc
 | comparators | deck: ladder and six comparators, each threshold found in 30 cycles | threshold_error_mv | 17 s |
 | logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | seconds |
 
+`tests/cases/` also holds check decks that were run while designing and that CI does not run: the clock generator's timing, the array's gain and trim step with a stand-in amplifier, and the comparator's decision time with 1 mV overdrive.
+
 The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost.
 
 ## Layout of the repository
