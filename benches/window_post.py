@@ -17,8 +17,7 @@ POINTS = 36
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = residue.read_table(folder / "window.dat", ["time"] + common.SAVED)
-    table["p1e"], table["p2e"] = table.pop("xstage.p1e"), table.pop("xstage.p2e")
+    table = common.read_record(folder / "window.dat")
     common.check_logic_moves(table, vdd)
     period = 1e-6 / float(os.environ.get("SIGNOFF_FS_MHZ", "10"))
     records = residue.cycles(table, vdd, start=WARMUP * period)

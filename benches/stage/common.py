@@ -28,7 +28,6 @@ class Run:
             self.header = os.environ["SIGNOFF_HEADER"]
             self.netlist = os.environ["SIGNOFF_NETLIST"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as error:
             sys.exit(f"{error.args[0]} is not set: run this bench through signoff")
         self.fs_mhz = float(os.environ.get("SIGNOFF_FS_MHZ", "10"))
@@ -74,15 +73,15 @@ class Run:
             ".end",
         ]
         path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+        path.write_text("\n".join(lines) + "\n")
         return path
 
     def simulate(self, deck):
         """Runs ngspice on deck in the run folder; returns its output, and stops on any error."""
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log = self.folder / (deck.stem + ".log")
-        log.write_text(result.stdout + result.stderr)
         text = result.stdout + result.stderr
+        log = self.folder / (deck.stem + ".log")
+        log.write_text(text)
         # The Icarus shim cannot step back when ngspice rejects a time step; it reports the few
         # picoseconds of reversal and goes on, which moves no edge that the figures read.
         failed = [line for line in text.splitlines()
@@ -94,11 +93,15 @@ class Run:
         return text
 
     def table(self, name):
-        columns = ["time"] + SAVED
-        table = residue.read_table(self.folder / f"{name}.dat", columns)
-        table["p1e"] = table.pop("xstage.p1e")
-        table["p2e"] = table.pop("xstage.p2e")
-        return table
+        return read_record(self.folder / f"{name}.dat")
+
+
+def read_record(path):
+    """The saved nodes of a stage run, with the sampling and read phases as p1e and p2e."""
+    table = residue.read_table(path, ["time"] + SAVED)
+    table["p1e"] = table.pop("xstage.p1e")
+    table["p2e"] = table.pop("xstage.p2e")
+    return table
 
 
 def clock_source(fs_mhz):
