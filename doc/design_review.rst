@@ -55,7 +55,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The DAC could first apply the previous cycle's code when p2 rises.
      - minor
      - DAC switches engage on p2d, drivers are break-before-make.
-     - settle bench, step from -FS to +FS: 0.0046 % FS worst on the schematic array
+     - settle bench, step from -FS to +FS: 0.0041 % FS worst at 10 MHz on the schematic array
    * - F10
      - Unregistered trim pins would change the feedback capacitance during hold.
      - minor

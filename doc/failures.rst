@@ -129,4 +129,4 @@ With 2 um second-stage cascodes the common-mode margin fell to 25 degrees at ff_
 Settling read while the stage was still starting
 ------------------------------------------------
 
-The settle bench first stepped the input after eight cycles, and the schematic missed the settling row at ss_hot (0.21 %) and ss_cold (0.17 %), because a discharged stage takes about 1.2 us at the slow corners for its bias and output common mode to settle, so the step cycle and the long-hold cycle saw different operating points. At 20 MHz the eight cycles were even shorter than the bias start-up. The settle deck now warms up for 2 us whatever the clock rate and gives 0.0046 % at worst.
+The settle bench first stepped the input after eight cycles, and the schematic missed the settling row at ss_hot (0.21 %) and ss_cold (0.17 %), because a discharged stage takes about 1.2 us at the slow corners for its bias and output common mode to settle, so the step cycle and the long-hold cycle saw different operating points. At 20 MHz the eight cycles were even shorter than the bias start-up. The settle deck now warms up for 2 us whatever the clock rate and gives 0.0041 % at worst at 10 MHz and 0.0046 % at 20 MHz.

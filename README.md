@@ -19,7 +19,7 @@ Every analog block is a first-cut transistor schematic, and the scrambler runs i
 | ramp_corners | 0.2 % FS | 0.047 % FS | ss_cold | schematic array (the row asks for the extracted array, which is not drawn yet) |
 | power | 4 mW | 0.77 mW | tt | schematic |
 | residue_mismatch (peak residue around the thresholds) | 100 % of Vref | 63 % | 3 mismatch samples at tt | schematic |
-| settling (full-scale step) | 0.1 % FS | 0.0046 % FS | ss_hot | schematic array (the row asks for the extracted array) |
+| settling (full-scale step) | 0.1 % FS | 0.0041 % FS | ss_hot | schematic array (the row asks for the extracted array) |
 | gain_after_trim | 0.3 % | 0.15 % | ss_hot, 0 C, 1.14 V | schematic, code 7 at every corner |
 | phase_margin | 60 deg | 67.7 deg | ff_cold | schematic |
 | cm_phase_margin | 60 deg | 96.6 deg | ss_cold | schematic |
