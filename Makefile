@@ -3,10 +3,11 @@ CONFIG ?= signoff/geotrim.toml
 BENCH  ?= loop
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl test signoff sim plots clean
+.PHONY: all rtl layout test signoff sim crossings plots clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/logic/dem_scrambler.vvp build/logic/dem_scrambler_cosim.vvp
 
@@ -19,18 +20,33 @@ build/logic/dem_scrambler_cosim.vvp: rtl/dem_scrambler.sv rtl/dem_scrambler_cosi
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
 
+# drawn array, from the kit's PCells (the Python needs the klayout module)
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/array.py $@
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# datasheet curve, from the tt ramp of the last `make signoff`
-plots: build/signoff/geotrim/spec/stage/tt/ramp_cycles.csv
+# supply, temperature and passive crossings, outside CI; misses leave signoff's verdict FAIL
+crossings: rtl layout
+	-signoff run benches/crossings.toml
+	$(PYTHON) doc/crossings.py build/signoff/crossings/spec/values.csv doc/crossings_table.rst
+
+# datasheet curve, from the tt ramp of the last `make signoff`, and the drawn array
+plots: build/signoff/geotrim/spec/stage/tt/ramp_cycles.csv doc/array_layout.png
 	$(PYTHON) doc/plots.py $< doc/ramp_tt.png
+
+doc/array_layout.png: build/layout/array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/array.gds $@
 
 clean:
 	rm -rf build

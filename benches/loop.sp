@@ -1,40 +1,35 @@
-* hold-phase loop gain of the OTA with its CMFB, differential and common mode
+* hold-phase loop gain of the OTA with its CMFB and the array, differential and common mode
 
 * supply, references and hold-phase clocks through 50 ohm
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 50
+Vrp vrefp_src 0 0.8
+Rrp vrefp_src vrefp 50
+Vrn vrefn_src 0 0.4
+Rrn vrefn_src vrefn 50
 Vcm vcm_src 0 0.6
 Rcm vcm_src vcm 50
-Vdac dac_src 0 0.6
-Rdac dac_src dac 50
-Vp1 p1_src 0 0
-Rp1 p1_src p1 50
-Vp1b p1b_src 0 {vdd}
-Rp1b p1b_src p1b 50
-Vp2 p2_src 0 {vdd}
-Rp2 p2_src p2 50
-Vp2b p2b_src 0 0
-Rp2b p2b_src p2b 50
+Vin vin_src 0 0.6
+Rinp vin_src vinp 50
+Rinn vin_src vinn 50
+Vlow low_src 0 0
+Rlow low_src low 50
+Vhigh high_src 0 {vdd}
+Rhigh high_src high 50
 
 * blocks
 Xbias vdd 0 vbp vbn vcmref vcmi vdd bias
-Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp vbn p1 p1b ota
-Xcmfb vdd 0 outp outn vcm vcmref cmc_fb p1 p1b p2 p2b cmfb
+Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp low high ota
+Xcmfb vdd 0 outp outn vcm vcmref cmc_fb low high high low cmfb
 
-* hold-phase network, per side one unit as feedback and three on the DAC
-XCFP outp xn cap_cmim w=11.55u l=11.55u
-XCDP1 xn dac cap_cmim w=11.55u l=11.55u
-XCDP2 xn dac cap_cmim w=11.55u l=11.55u
-XCDP3 xn dac cap_cmim w=11.55u l=11.55u
-XCTP xn dac cap_cmim w=2.6u l=2.6u
-XCFN outn xp cap_cmim w=11.55u l=11.55u
-XCDN1 xp dac cap_cmim w=11.55u l=11.55u
-XCDN2 xp dac cap_cmim w=11.55u l=11.55u
-XCDN3 xp dac cap_cmim w=11.55u l=11.55u
-XCTN xp dac cap_cmim w=2.6u l=2.6u
-* estimated switch and wire load on x
-Cwxp xp 0 30f
-Cwxn xn 0 30f
+* array in hold: sampling and reset switches open, feedback units closed, every DAC element at
+* VCM, trim code 8
+Xarray vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn outp outn low high low low low high low
++ low high low high high low low high low high high low low high low high high low
++ low high low high low high high low array
+* estimated wire load on x
+Cwxp xp 0 10f
+Cwxn xn 0 10f
 
 * next stage, two 100 fF units per side
 XLP1 outp 0 cap_cmim w=8.17u l=8.17u
@@ -45,22 +40,37 @@ XLN2 outn 0 cap_cmim w=8.17u l=8.17u
 Cwop outp 0 60f
 Cwon outn 0 60f
 
-* Loop breaks. Each has a series source (voltage injection) and a shunt source (current injection),
+* Loop breaks, where the stage closes the feedback unit from outp to xp and xn drives the OTA's
+* positive input. Each has a series source (voltage injection) and a shunt source (current injection),
 * so the loop gain follows from two runs without loading errors. The 1 TH inductors give the DC
-* operating point that the p1 reset leaves (x at vcmi, outputs shorted at vcm, cmc at vcmref)
-* and are open in the sweep.
-Vzp ota_inp xp dc 0 ac 0
+* operating point that the p1 reset leaves (x and the bridge nodes at vcmi, outputs shorted at vcm,
+* cmc at vcmref) and are open in the sweep.
+Vzp ota_inp xn dc 0 ac 0
 Izp 0 ota_inp dc 0 ac 0
-Vzn ota_inn xn dc 0 ac 0
+Vzn ota_inn xp dc 0 ac 0
 Izn 0 ota_inn dc 0 ac 0
 Vzc cmc_ota cmc_fb dc 0 ac 0
 Izc 0 cmc_ota dc 0 ac 0
 Lxp xp vcmi 1T
 Lxn xn vcmi 1T
+Lbp xarray.bp vcmi 1T
+Lbn xarray.bn vcmi 1T
 Lop outp mid 1T
 Lon outn mid 1T
 Lcm mid vcm 1T
 Lcmc cmc_ota vcmref 1T
+
+* Starting guesses from the operating point at tt. Without them the operating point with the
+* extracted array failed at ss_cold (singular matrix on the OTA's sense strings) and the
+* transient fallback could settle in a wrong state.
+.nodeset v(vbp)=0.64 v(vbn)=0.36 v(vcmref)=0.63 v(vcmi)=0.30 v(xbias.vg)=0.72 v(xbias.rs)=0.084
+.nodeset v(xota.tail)=0.74 v(xota.o1a)=0.40 v(xota.o1b)=0.40 v(xota.cm1)=0.40 v(xota.ca)=0.19
+.nodeset v(xota.cb)=0.19 v(xota.vcasn)=0.54 v(xota.da)=0.19 v(xota.db)=0.19 v(xota.rc)=0.16
+.nodeset v(xota.ra1)=0.40 v(xota.ra2)=0.40 v(xota.ra3)=0.40 v(xota.ra4)=0.40 v(xota.ra5)=0.40
+.nodeset v(xota.ra6)=0.40 v(xota.ra7)=0.40 v(xota.rb1)=0.40 v(xota.rb2)=0.40 v(xota.rb3)=0.40
+.nodeset v(xota.rb4)=0.40 v(xota.rb5)=0.40 v(xota.rb6)=0.40 v(xota.rb7)=0.40
+.nodeset v(outp)=0.60 v(outn)=0.60 v(cmc_ota)=0.63 v(cmc_fb)=0.63 v(xn)=0.30 v(xp)=0.30
+.nodeset v(xcmfb.ready)=1.09 v(xcmfb.start)=0 v(xcmfb.startb)=1.17
 
 .control
 save v(ota_inp) v(ota_inn) v(xp) v(xn) v(outp) v(outn) i(vzp) i(vzn) v(cmc_ota) v(cmc_fb) i(vzc)
@@ -87,7 +97,7 @@ alter @izc[acmag] = 1
 ac dec 20 10k 10g
 
 * loop gains, T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv = -(ac1.v(xp) - ac1.v(xn)) / (ac1.v(ota_inp) - ac1.v(ota_inn))
+let tv = -(ac1.v(xn) - ac1.v(xp)) / (ac1.v(ota_inp) - ac1.v(ota_inn))
 let idiff = (ac2.i(vzp) - ac2.i(vzn)) / 2
 let ti = idiff / (1 - idiff)
 let tdiff = (tv * ti - 1) / (tv + ti + 2)

@@ -4,6 +4,8 @@ import math
 
 VREF = 0.4
 FULL_SCALE = 0.8
+VCM = 0.6
+CM_LIMIT_MV = 20.0
 
 
 class RecordError(ValueError):
@@ -98,6 +100,39 @@ def cycles(table, vdd, start=0.0):
     return records
 
 
+def read_common_modes(table, vdd, start=0.0):
+    """Output common mode (outp + outn) / 2 when p2e falls, in every cycle that cycles() reads."""
+    time = table["time"]
+    half = vdd / 2
+    sampling = [t for t in crossings(time, table["p1e"], half, True) if t > start]
+    reading = crossings(time, table["p2e"], half, True)
+    common = [(p + n) / 2 for p, n in zip(table["outp"], table["outn"])]
+    values = []
+    for instant in sampling:
+        later = [t for t in reading if t > instant]
+        if not later:
+            break
+        values.append(sample(time, common, later[0]))
+    return values
+
+
+def common_mode_error_mv(values, vcm=VCM):
+    """Worst distance of the output common mode from vcm, in mV."""
+    if not values:
+        raise RecordError("no cycles")
+    return 1e3 * max(abs(value - vcm) for value in values)
+
+
+def check_common_mode(values, vcm=VCM, limit_mv=CM_LIMIT_MV):
+    """Worst common-mode error in mV; a cycle off by more than limit_mv voids the run's residues."""
+    worst = common_mode_error_mv(values, vcm)
+    if worst > limit_mv:
+        first = next(k for k, value in enumerate(values) if 1e3 * abs(value - vcm) > limit_mv)
+        raise RecordError(f"output common mode {worst:.1f} mV from {vcm} V (first in cycle {first} read), "
+                          f"over {limit_mv:g} mV")
+    return worst
+
+
 def ramp_error_pct(records, vref=VREF, full_scale=FULL_SCALE):
     """100 max |vin - (D vref + r) / 4| / full scale, with no offset or gain fitted out."""
     if not records:
@@ -112,21 +147,52 @@ def residue_peak_pct(records, vref=VREF):
     return 100 * max(abs(residue) for _, _, residue in records) / vref
 
 
-def jump_gain_error_pct(points, vref=VREF, gain=4.0):
+def signal_gain(records):
+    """Slope of r against vin, fitted within each code so that the DAC steps drop out.
+
+    records holds (vin, D, r); at least one code must hold two different inputs.
+    """
+    groups = {}
+    for vin, code, r in records:
+        groups.setdefault(code, []).append((vin, r))
+    covariance = spread = 0.0
+    for points in groups.values():
+        if len(points) < 2:
+            continue
+        vin_mean = sum(v for v, _ in points) / len(points)
+        r_mean = sum(r for _, r in points) / len(points)
+        covariance += sum((v - vin_mean) * (r - r_mean) for v, r in points)
+        spread += sum((v - vin_mean) ** 2 for v, _ in points)
+    if spread <= 0:
+        raise RecordError("no code holds two different inputs, so the signal gain is unknown")
+    return covariance / spread
+
+
+def jump_gain_error_pct(points, gain, vref=VREF):
     """Gain error from the residue jumps at the three positive thresholds.
 
     points holds, for each threshold, (vin, r) just below and (vin, r) just above it. The input's
-    own share of the step, gain times the input step, is added back, so each jump is the DAC step
-    at the threshold. The sum of the three jumps over 3 vref, less one, is the gain error.
+    own share of the step is added back with the signal gain measured in the same run, so each
+    jump is the DAC step at the threshold. The sum of the three jumps over 3 vref, less one, is the
+    gain error.
     """
     if len(points) != 3:
         raise RecordError(f"{len(points)} thresholds, 3 expected")
+    if not (math.isfinite(gain) and 3 < gain < 5):
+        raise RecordError(f"signal gain {gain!r} is no stage gain")
     total = 0.0
     for (vin_below, r_below), (vin_above, r_above) in points:
         if vin_above <= vin_below:
             raise RecordError(f"input {vin_above:.4g} V is not above {vin_below:.4g} V")
         total += r_below - r_above + gain * (vin_above - vin_below)
     return 100 * (total / (3 * vref) - 1)
+
+
+def trim_step_pct(error_start, start, error_other, other):
+    """Gain error removed per trim code, from the errors measured at two codes."""
+    if other == start:
+        raise RecordError("both runs used one trim code")
+    return (error_start - error_other) / (other - start)
 
 
 def trim_code(error_pct, start, step_pct, codes=16):
@@ -137,4 +203,6 @@ def trim_code(error_pct, start, step_pct, codes=16):
     """
     if not math.isfinite(error_pct):
         raise RecordError(f"gain error {error_pct!r}")
+    if not (math.isfinite(step_pct) and step_pct > 0):
+        raise RecordError(f"trim step {step_pct!r} % per code: the trim does not lower the gain")
     return min(codes - 1, max(0, start + round(error_pct / step_pct)))

@@ -9,7 +9,7 @@ Vprobe vdd iref_probe 0
 Xbias vdd 0 vbp vbn vcmref vcmi iref_probe bias
 
 * OTA as the load of the bias lines, inputs at vcmi and cmc at its nominal vcmref
-Xota vdd 0 vcmi vcmi outp outn vcmref vbp vbn 0 vdd ota
+Xota vdd 0 vcmi vcmi outp outn vcmref vbp 0 vdd ota
 XLP1 outp 0 cap_cmim w=11.55u l=11.55u
 XLP2 outp 0 cap_cmim w=11.55u l=11.55u
 XLN1 outn 0 cap_cmim w=11.55u l=11.55u

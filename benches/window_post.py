@@ -23,7 +23,9 @@ def main():
     records = residue.cycles(table, vdd, start=WARMUP * period)
     if len(records) < POINTS:
         sys.exit(f"only {len(records)} of {POINTS} cycles in the record")
+    common_mode = common.common_mode_mv(table, vdd, WARMUP * period, POINTS)
     print(f"residue_peak_pct = {residue.residue_peak_pct(records[:POINTS]):.3f}")
+    print(f"cm_error_mv = {common_mode:.2f}")
 
 
 if __name__ == "__main__":

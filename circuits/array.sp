@@ -1,5 +1,5 @@
 * flip-around MDAC capacitor array with DAC, bridged trim and reset switches
-.subckt array vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p2 p2b
+.subckt array vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e bootp bootn p2 p2b
 + dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
 + t0 tb0 t1 tb1 t2 tb2 t3 tb3
 
@@ -13,14 +13,14 @@ XCP2 xp ep2 cap_cmim w=11.55u l=11.55u
 XCP3 xp bfp cap_cmim w=11.55u l=11.55u
 
 * input sampling, p side
-* 2 um and 4 um give under 1 kohm, a 0.2 ns track constant with 200 fF
-XMSP0N ep0 p1 vinp vss sg13_lv_nmos w=2u l=0.13u
+* NMOS gates on the bootstrapped line, which holds them about VDD above the input in p1
+XMSP0N ep0 bootp vinp vss sg13_lv_nmos w=2u l=0.13u
 XMSP0P ep0 p1b vinp vdd sg13_lv_pmos w=4u l=0.13u
-XMSP1N ep1 p1 vinp vss sg13_lv_nmos w=2u l=0.13u
+XMSP1N ep1 bootp vinp vss sg13_lv_nmos w=2u l=0.13u
 XMSP1P ep1 p1b vinp vdd sg13_lv_pmos w=4u l=0.13u
-XMSP2N ep2 p1 vinp vss sg13_lv_nmos w=2u l=0.13u
+XMSP2N ep2 bootp vinp vss sg13_lv_nmos w=2u l=0.13u
 XMSP2P ep2 p1b vinp vdd sg13_lv_pmos w=4u l=0.13u
-XMSP3N bfp p1 vinp vss sg13_lv_nmos w=2u l=0.13u
+XMSP3N bfp bootp vinp vss sg13_lv_nmos w=2u l=0.13u
 XMSP3P bfp p1b vinp vdd sg13_lv_pmos w=4u l=0.13u
 
 * summing node and bridge reset, p side
@@ -54,14 +54,14 @@ XCN2 xn en2 cap_cmim w=11.55u l=11.55u
 XCN3 xn bfn cap_cmim w=11.55u l=11.55u
 
 * input sampling, n side
-* 2 um and 4 um give under 1 kohm, a 0.2 ns track constant with 200 fF
-XMSN0N en0 p1 vinn vss sg13_lv_nmos w=2u l=0.13u
+* NMOS gates on the bootstrapped line, which holds them about VDD above the input in p1
+XMSN0N en0 bootn vinn vss sg13_lv_nmos w=2u l=0.13u
 XMSN0P en0 p1b vinn vdd sg13_lv_pmos w=4u l=0.13u
-XMSN1N en1 p1 vinn vss sg13_lv_nmos w=2u l=0.13u
+XMSN1N en1 bootn vinn vss sg13_lv_nmos w=2u l=0.13u
 XMSN1P en1 p1b vinn vdd sg13_lv_pmos w=4u l=0.13u
-XMSN2N en2 p1 vinn vss sg13_lv_nmos w=2u l=0.13u
+XMSN2N en2 bootn vinn vss sg13_lv_nmos w=2u l=0.13u
 XMSN2P en2 p1b vinn vdd sg13_lv_pmos w=4u l=0.13u
-XMSN3N bfn p1 vinn vss sg13_lv_nmos w=2u l=0.13u
+XMSN3N bfn bootn vinn vss sg13_lv_nmos w=2u l=0.13u
 XMSN3P bfn p1b vinn vdd sg13_lv_pmos w=4u l=0.13u
 
 * summing node and bridge reset, n side
@@ -93,8 +93,8 @@ XMON outp p1 outn vss sg13_lv_nmos w=2u l=0.13u
 XMOP outp p1b outn vdd sg13_lv_pmos w=4u l=0.13u
 
 * trim bridge, p side
-* Cb 3.39 fF and Ct 4.10 fF give a step of 0.198 % of Cf with 4.5 fF on the bridge node
-XCBP xp bp cap_cmim w=1.45u l=1.45u
+* Cb 3.16 fF and Ct 4.10 fF give a step near 0.2 % of Cf with the extracted bridge node
+XCBP xp bp cap_cmim w=1.4u l=1.4u
 XCTP0a bp trp0 cap_cmim w=1.6u l=1.6u
 XCTP1a bp trp1 cap_cmim w=1.6u l=1.6u
 XCTP1b bp trp1 cap_cmim w=1.6u l=1.6u
@@ -131,8 +131,8 @@ XMTP3BN trp3 tb3 bfn vss sg13_lv_nmos w=0.5u l=0.13u
 XMTP3BP trp3 t3 bfn vdd sg13_lv_pmos w=1u l=0.13u
 
 * trim bridge, n side
-* Cb 3.39 fF and Ct 4.10 fF give a step of 0.198 % of Cf with 4.5 fF on the bridge node
-XCBN xn bn cap_cmim w=1.45u l=1.45u
+* Cb 3.16 fF and Ct 4.10 fF give a step near 0.2 % of Cf with the extracted bridge node
+XCBN xn bn cap_cmim w=1.4u l=1.4u
 XCTN0a bn trn0 cap_cmim w=1.6u l=1.6u
 XCTN1a bn trn1 cap_cmim w=1.6u l=1.6u
 XCTN1b bn trn1 cap_cmim w=1.6u l=1.6u
@@ -168,11 +168,4 @@ XMTN3AP trn3 tb3 bfn vdd sg13_lv_pmos w=1u l=0.13u
 XMTN3BN trn3 tb3 bfp vss sg13_lv_nmos w=0.5u l=0.13u
 XMTN3BP trn3 t3 bfp vdd sg13_lv_pmos w=1u l=0.13u
 
-* estimated wire loads
-* bridge node wiring across its fifteen trim units
-Cw_bp bp vss 4f
-Cw_bn bn vss 4f
-* sampling gate lines along all eight units
-Cw_p1 p1 vss 10f
-Cw_p1b p1b vss 10f
 .ends array

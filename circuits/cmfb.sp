@@ -6,8 +6,10 @@ XCSP outp cmc cap_cmim w=6.3u l=6.3u
 XCSN outn cmc cap_cmim w=6.3u l=6.3u
 
 * refresh set one, across the sense caps on p1, charged on p2
-XC1P a1p b1p cap_cmim w=4.4u l=4.4u
-XC1N a1n b1n cap_cmim w=4.4u l=4.4u
+* 120 fF, twice the sense caps, because M8's 1 pF gate load on cmc slows the refresh. With 30 fF a
+* common-mode error decayed about 0.85 a cycle, with 120 fF about 0.5.
+XC1P a1p b1p cap_cmim w=8.9u l=8.9u
+XC1N a1n b1n cap_cmim w=8.9u l=8.9u
 XN1PV a1p p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XP1PV a1p p2b vcm vdd sg13_lv_pmos w=0.5u l=0.13u
 XN1PR b1p p2 vcmref vss sg13_lv_nmos w=0.5u l=0.13u
@@ -26,8 +28,8 @@ XN1NC b1n p1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
 XP1NC b1n p1b cmc vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * refresh set two, across the sense caps on p2, charged on p1
-XC2P a2p b2p cap_cmim w=4.4u l=4.4u
-XC2N a2n b2n cap_cmim w=4.4u l=4.4u
+XC2P a2p b2p cap_cmim w=8.9u l=8.9u
+XC2N a2n b2n cap_cmim w=8.9u l=8.9u
 XN2PV a2p p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XP2PV a2p p1b vcm vdd sg13_lv_pmos w=0.5u l=0.13u
 XN2PR b2p p1 vcmref vss sg13_lv_nmos w=0.5u l=0.13u
@@ -44,5 +46,30 @@ XN2NO a2n p2 outn vss sg13_lv_nmos w=0.5u l=0.13u
 XP2NO a2n p2b outn vdd sg13_lv_pmos w=0.5u l=0.13u
 XN2NC b2n p2 cmc vss sg13_lv_nmos w=0.5u l=0.13u
 XP2NC b2n p2b cmc vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* start-up detector, a quarter copy of the vcmref unit into 500 kohm and 0.5 pF
+* ready rises once the bias carries current and about 150 ns later passes the inverter.
+XMRD ready vcmref vdd vdd sg13_lv_pmos w=2u l=1u
+XRR1 ready ready_mid vss rppd w=0.5u l=480u
+XRR2 ready_mid vss vss rppd w=0.5u l=480u
+XCRD ready vss cap_cmim w=18u l=18u
+* long first inverter against crowbar current on the slow ready edge
+XMI1N start ready vss vss sg13_lv_nmos w=0.5u l=1u
+XMI1P start ready vdd vdd sg13_lv_pmos w=1u l=1u
+XMI2N startb start vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMI2P startb start vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* sense-cap precharge while start is high
+* cmc is held at vcmref and both outputs at vcm, so the sense caps leave start-up with exactly
+* their working charge. Without it cmc rides up with VDD on M8's gate capacitance and the outputs
+* start several hundred mV off. An error of cmc at release, against the level that the loop
+* settles to, comes back several times larger at the outputs (60 mV a cycle later at ff, 85 C, 1.14 V,
+* where vcmref is still 30 mV high at release), and the refresh caps remove it.
+XNCC cmc start vcmref vss sg13_lv_nmos w=1u l=0.13u
+XPCC cmc startb vcmref vdd sg13_lv_pmos w=1u l=0.13u
+XNOP outp start vcm vss sg13_lv_nmos w=2u l=0.13u
+XPOP outp startb vcm vdd sg13_lv_pmos w=4u l=0.13u
+XNON outn start vcm vss sg13_lv_nmos w=2u l=0.13u
+XPON outn startb vcm vdd sg13_lv_pmos w=4u l=0.13u
 
 .ends cmfb

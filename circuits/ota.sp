@@ -1,5 +1,5 @@
 * fully differential two-stage Miller OTA with PMOS inputs
-.subckt ota vdd vss inp inn outp outn cmc vbp vbn p1 p1b
+.subckt ota vdd vss inp inn outp outn cmc vbp p1 p1b
 
 * tail, 8x the 10 uA bias unit (W 8u L 1u)
 XMT tail vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
@@ -46,6 +46,16 @@ XCB o1b cm1 cap_cmim w=11.55u l=11.55u
 XMEN o1a p1 o1b vss sg13_lv_nmos w=2u l=0.13u
 XMEP o1a p1b o1b vdd sg13_lv_pmos w=2u l=0.13u
 
+* first-stage common-mode reset on p1
+* The sense string and its caps settle the first stage's common mode with a 0.4 us time constant,
+* so after a supply ramp o1a and o1b sat near VDD and held the outputs at 0 V until about 0.7 us.
+* On p1 cm1 is tied to the equalised first-stage outputs, which sets that common mode every cycle
+* at the level that the string holds in hold.
+XMCNA o1a p1 cm1 vss sg13_lv_nmos w=1u l=0.13u
+XMCPA o1a p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
+XMCNB o1b p1 cm1 vss sg13_lv_nmos w=1u l=0.13u
+XMCPB o1b p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
+
 * cascode bias, replica of the loads at 10 uA
 * The 15 kohm lift leaves the loads about 30 mV and M5 15 to 25 mV above saturation at every corner.
 XMBC vcasn vbp vdd vdd sg13_lv_pmos w=8u l=1u
@@ -69,10 +79,12 @@ XM7B outn vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=10
 XM8A outp cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
 XM8B outn cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
 
-* Miller compensation, about 270 fF and 1.5 kohm
-XCCA o1a za cap_cmim w=13.4u l=13.4u
-XRZA za outp vss rppd w=2u l=11u
-XCCB o1b zb cap_cmim w=13.4u l=13.4u
-XRZB zb outn vss rppd w=2u l=11u
+* Miller compensation, about 350 fF and 2.2 kohm
+* Sized for fast and hot, where the second stage's gm drops and 270 fF with 1.5 kohm left 54 to
+* 55 degrees. The zero now sits near three times the crossover at every corner.
+XCCA o1a za cap_cmim w=15.2u l=15.2u
+XRZA za outp vss rppd w=2u l=17u
+XCCB o1b zb cap_cmim w=15.2u l=15.2u
+XRZB zb outn vss rppd w=2u l=17u
 
 .ends ota

@@ -14,14 +14,18 @@ Xdrivers vdd vss p1 p1b p2 p2b p2d p2db pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 tr
 + dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
 + t0 tb0 t1 tb1 t2 tb2 t3 tb3 drivers
 
+* input gate drive, one bootstrap a side
+Xbootp vdd vss vinp p1 p1b bootp bootstrap
+Xbootn vdd vss vinn p1 p1b bootn bootstrap
+
 * capacitor array
-Xarray vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p2 p2b
+Xarray vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e bootp bootn p2 p2b
 + dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
 + t0 tb0 t1 tb1 t2 tb2 t3 tb3 array
 
 * amplifier
 * The feedback unit closes from outp to xp, so xp is the inverting input of outp.
-Xota vdd vss xn xp outp outn cmc vbp vbn p1 p1b ota
+Xota vdd vss xn xp outp outn cmc vbp p1 p1b ota
 Xcmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b cmfb
 
 * supply decoupling, 9 pF

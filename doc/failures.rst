@@ -130,3 +130,53 @@ Settling read while the stage was still starting
 ------------------------------------------------
 
 The settle bench first stepped the input after eight cycles, and the schematic missed the settling row at ss_hot (0.21 %) and ss_cold (0.17 %), because a discharged stage takes about 1.2 us at the slow corners for its bias and output common mode to settle, so the step cycle and the long-hold cycle saw different operating points. At 20 MHz the eight cycles were even shorter than the bias start-up. The settle deck now warms up for 2 us whatever the clock rate and gives 0.0041 % at worst at 10 MHz and 0.0046 % at 20 MHz.
+
+Output common mode late after power-up
+--------------------------------------
+
+After the 100 ns supply ramp the outputs sat near 0 V until about 0.7 us, and the output common mode came within 20 mV of 0.6 V only at 1.8 to 2.1 us, so the trim bench read its jumps 40 to 140 mV off that level. Two slow paths were found in a power-up run. The first stage's sense strings (2 Mohm with 200 fF) settle its common mode with a 0.4 us time constant, so o1a and o1b sat near VDD and held the outputs low. Meanwhile cmc rose with VDD on the 1 pF gate of the second stage's cmc devices, and 30 fF refresh caps took that charge off at only 0.85 a cycle. cm1 is now tied to the equalised first-stage outputs during p1, a detector in the CMFB holds cmc at vcmref and both outputs at vcm until the bias carries current, and the refresh caps are 120 fF. The common mode is within 20 mV by 0.30 to 0.60 us at the four corners and the four supply and temperature crossings. The larger refresh caps cost common-mode margin (75.7 degrees at ss_cold against 96.6).
+
+Precharge released too early at fast and hot
+--------------------------------------------
+
+With the precharge alone and 30 fF refresh caps, ff at 85 C and 1.14 V was still 22.7 mV off at the tenth cycle. The detector let go while vcmref was 30 mV high, and that error on cmc came back about twice as large at the outputs and decayed at 0.85 a cycle. The 120 fF refresh caps bring the decay to about 0.5 a cycle.
+
+Bootstrap bottom plate pulled below ground
+------------------------------------------
+
+In the first bootstrap the hold capacitor's bottom switch was driven by p1b, so it opened as p1 began, before the gate line had risen. When the top plate shared its charge with the gate line, the floating bottom plate went 0.3 V below vss and put 1.52 V across the control devices at tt. The bottom switch now follows the inverse of the clamped gate line, so it stays on until the line is up, and a long, narrow control pull-down lets the line rise over about 0.5 ns.
+
+Loop bench without an operating point
+-------------------------------------
+
+With the array in its hold state in the loop bench, the bridge nodes have no DC path (their reset switches are open), and ngspice's operating point failed through gmin and source stepping and then took minutes in its transient fallback. The bridge nodes now get the same 1 TH inductor to vcmi as the summing nodes, which gives the operating point that the reset leaves and is open in the sweep.
+
+Feedback units left unwired in the first layout
+-----------------------------------------------
+
+The first array layout read the side of a unit from the second letter of its net name, which is wrong for bfp and bfn, so the feedback units got no top-plate vias and no switches and LVS counted four NMOS and four PMOS short. The side now comes from a proper test of the net name. The same slip is kept as the layout fault ``tests/faults/array_feedback_via.patch``.
+
+Small MIM top plates under the TopMetal1 width
+----------------------------------------------
+
+The 1.6 um and 1.45 um cap_cmim PCells draw their TopMetal1 1.26 um wide, under the kit's 1.64 um minimum (TM1.a). Each small plate now gets a 1.64 um TopMetal1 strap across it.
+
+Long parallel bus lines coupled the two sides
+---------------------------------------------
+
+Full-width Metal2 lines in the first layout put 71 fF between outp and outn and 72 fF between bfp and bfn, about 80 fF on each feedback plate, which cost 3.4 degrees of phase margin at ff_cold. Each line now spans only its own vias, the two sides' lines are kept apart, and bfp and bfn run on Metal4 outside the source buses (3.3 fF between the sides).
+
+Unit error from neighbour coupling
+----------------------------------
+
+With the feedback units in the middle of the row and the summing lines stopping at their last unit, the worst DAC unit differed from its feedback unit by 0.066 % at ss_cold. Summing lines across the whole row and the feedback units at the row ends give 0.015 %.
+
+Input edges read as settling error on the extracted array
+---------------------------------------------------------
+
+With the extracted array the settle bench read 0.29 % at tt and, after the bus lines were reordered, 0.055 % at tt and 0.117 % at ss_hot. The bench stepped its input 0.4 V in 1 ns at the start of each cycle, which is also where p2e falls and the residue is read, and about 1.7 fF from each input line onto outp and bfp kicked the residue at that instant. A real input moves at most 13 mV/ns near Nyquist, 30 times slower. Every stepped input of the stage benches now moves 10 ns into its cycle, after the read, and the settle bench reads REPLACE_SETTLE at ss_hot.
+
+Phase margin at fast and hot
+----------------------------
+
+The first run of the crossings gave 56.1 and 57.2 degrees of hold-loop margin for the fast process at 85 C (1.26 and 1.14 V), and 54.4 degrees with the extracted array, because the second stage's gm falls when hot and the nulling resistor of 1.5 kohm left the zero far above the crossover. Miller caps of 350 fF (from 270 fF) and 2.2 kohm nulling resistors give 67.5 to 68.1 degrees there and 75.3 degrees at ff_cold, at some 20 % of the crossover frequency. The case is kept as the row phase_margin_fast_hot.

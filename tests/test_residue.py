@@ -74,28 +74,78 @@ def test_empty_record_fails():
 
 # gain error from the jumps
 
-def jump_points(dac_gain, step=0.004):
+def jump_points(dac_gain, gain=4.0, step=0.02):
     points = []
     for level in THRESHOLDS[3:]:
         below, above = level - step, level + step
         code = sum(below > t for t in THRESHOLDS) - 3
-        points.append(((below, 4 * below - code * residue.VREF * dac_gain),
-                       (above, 4 * above - (code + 1) * residue.VREF * dac_gain)))
+        points.append(((below, gain * below - code * residue.VREF * dac_gain),
+                       (above, gain * above - (code + 1) * residue.VREF * dac_gain)))
     return points
 
 
 @pytest.mark.parametrize("dac_gain, expected", [(1.0, 0.0), (1.005, 0.5), (0.997, -0.3)])
 def test_jump_sum_gives_the_gain_error(dac_gain, expected):
-    assert residue.jump_gain_error_pct(jump_points(dac_gain)) == pytest.approx(expected, abs=1e-6)
+    assert residue.jump_gain_error_pct(jump_points(dac_gain), 4.0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_jump_sum_adds_the_input_share_back_at_the_measured_gain():
+    points = jump_points(1.0, gain=3.96)
+    assert residue.jump_gain_error_pct(points, 3.96) == pytest.approx(0.0, abs=1e-9)
+    # the ideal gain of 4 would read 10 (4 - G) % high, +0.4 % here
+    assert residue.jump_gain_error_pct(points, 4.0) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, dac_gain, expected", [(3.98, 1.003, 0.3), (4.03, 0.996, -0.4)])
+def test_jump_sum_with_gain_and_steps_both_off(gain, dac_gain, expected):
+    points = jump_points(dac_gain, gain=gain)
+    assert residue.jump_gain_error_pct(points, gain) == pytest.approx(expected, abs=1e-9)
+
+
+def test_absurd_signal_gain_fails():
+    for gain in (2.0, float("nan"), 8.0):
+        with pytest.raises(residue.RecordError):
+            residue.jump_gain_error_pct(jump_points(1.0), gain)
+
+
+def trim_records(gain, dac_gain=1.0, offset=0.001):
+    inputs = [level + sign * 0.02 for level in THRESHOLDS[3:] for sign in (-1, 1)]
+    records = []
+    for vin in inputs:
+        code = sum(vin > t for t in THRESHOLDS) - 3
+        records.append((vin, code, gain * vin - code * residue.VREF * dac_gain + offset))
+    return records
+
+
+@pytest.mark.parametrize("gain", [3.96, 3.9905, 4.02])
+def test_signal_gain_is_fitted_within_codes(gain):
+    assert residue.signal_gain(trim_records(gain, dac_gain=1.004)) == pytest.approx(gain, abs=1e-9)
+
+
+def test_signal_gain_needs_two_inputs_in_one_code():
+    records = trim_records(3.99)
+    with pytest.raises(residue.RecordError):
+        residue.signal_gain([records[0], records[1], records[3], records[5]])
+    with pytest.raises(residue.RecordError):
+        residue.signal_gain([])
+
+
+def test_trim_step_from_two_codes():
+    # code 8 reads -0.27 %, code 7 reads -0.07 %: 0.2 % per code, whichever run comes first
+    assert residue.trim_step_pct(-0.27, 8, -0.07, 7) == pytest.approx(0.2)
+    assert residue.trim_step_pct(-0.07, 7, -0.27, 8) == pytest.approx(0.2)
+    assert residue.trim_step_pct(0.5, 8, 0.1, 10) == pytest.approx(0.2)
+    with pytest.raises(residue.RecordError):
+        residue.trim_step_pct(0.1, 8, 0.1, 8)
 
 
 def test_jump_points_in_wrong_order_fail():
     points = jump_points(1.0)
     points[1] = (points[1][1], points[1][0])
     with pytest.raises(residue.RecordError):
-        residue.jump_gain_error_pct(points)
+        residue.jump_gain_error_pct(points, 4.0)
     with pytest.raises(residue.RecordError):
-        residue.jump_gain_error_pct(points[:2])
+        residue.jump_gain_error_pct(points[:2], 4.0)
 
 
 # trim code
@@ -108,6 +158,15 @@ def test_trim_code_moves_against_the_error(error, code):
 def test_trim_code_of_garbled_error_fails():
     with pytest.raises(residue.RecordError):
         residue.trim_code(float("nan"), 8, 0.2)
+
+
+def test_trim_code_with_a_measured_step():
+    # -0.3 % at code 8 with 0.15 % per code is two codes down; with 0.3 % per code, one
+    assert residue.trim_code(-0.3, 8, 0.15) == 6
+    assert residue.trim_code(-0.3, 8, 0.3) == 7
+    for step in (0.0, -0.2, float("nan")):
+        with pytest.raises(residue.RecordError):
+            residue.trim_code(-0.3, 8, step)
 
 
 # records and edges
@@ -201,3 +260,43 @@ def test_crossings_keep_their_direction():
     values = [0, 1, 0, 1, 0]
     assert residue.crossings(time, values, 0.5, True) == pytest.approx([1.5, 3.5])
     assert residue.crossings(time, values, 0.5, False) == pytest.approx([0.5, 2.5])
+
+
+# output common mode at the read instants
+
+def common_mode_table(levels, vdd=1.2, period=100e-9, points=40):
+    """Clean phases with the output common mode at levels[k] through cycle k, and 0.1 V differential."""
+    table = {name: [] for name in ["time", "p1e", "p2e", "outp", "outn"]}
+    for k, level in enumerate(levels):
+        for j in range(points):
+            phase = j / points
+            table["time"].append((k + phase) * period)
+            table["p1e"].append(vdd if phase < 0.45 else 0.0)
+            table["p2e"].append(vdd if 0.5 <= phase < 0.95 else 0.0)
+            table["outp"].append(level + 0.05)
+            table["outn"].append(level - 0.05)
+    return table
+
+
+def test_common_mode_read_at_each_p2e_fall():
+    values = residue.read_common_modes(common_mode_table([0.5, 0.61, 0.595, 0.6]), 1.2)
+    assert values == pytest.approx([0.5, 0.61, 0.595, 0.6])
+    assert residue.common_mode_error_mv(values) == pytest.approx(100.0)
+
+
+def test_common_mode_start_skips_the_warm_up():
+    values = residue.read_common_modes(common_mode_table([0.5, 0.61, 0.595, 0.6]), 1.2, start=100e-9)
+    assert values == pytest.approx([0.61, 0.595, 0.6])
+    assert residue.check_common_mode(values) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("values", [[0.6, 0.579, 0.61], [0.61, 0.579, 0.6], [0.6, 0.621, 0.59]])
+def test_common_mode_off_by_21_mv_fails_in_either_order(values):
+    assert residue.common_mode_error_mv(values) == pytest.approx(21.0)
+    with pytest.raises(residue.RecordError):
+        residue.check_common_mode(values)
+
+
+def test_common_mode_of_no_cycles_fails():
+    with pytest.raises(residue.RecordError):
+        residue.check_common_mode([])

@@ -59,3 +59,18 @@ def test_header_moves_supply_and_temperature(tmp_path, monkeypatch):
     header.write_text(".lib models mos_ss\n.param vdd=1.14\n")
     with pytest.raises(SystemExit):
         run.header_at(1.2, 27)
+
+
+def test_trim_steps_switch_each_bit_at_its_time():
+    lines = common.control_sources(1.2, [(0, 8), (1460, 7)], freeze=True, release_ns=220)
+    assert "Vtrim0 trim0_src 0 pwl(0 0 1460n 0 1460.1n 1.2)" in lines
+    assert "Vtrim1 trim1_src 0 pwl(0 0 1460n 0 1460.1n 1.2)" in lines
+    assert "Vtrim2 trim2_src 0 pwl(0 0 1460n 0 1460.1n 1.2)" in lines
+    assert "Vtrim3 trim3_src 0 pwl(0 1.2 1460n 1.2 1460.1n 0)" in lines
+
+
+def test_trim_steps_out_of_order_fail():
+    with pytest.raises(ValueError):
+        common.control_sources(1.2, [(0, 8), (500, 7), (400, 6)], freeze=True, release_ns=220)
+    with pytest.raises(ValueError):
+        common.control_sources(1.2, [(100, 8)], freeze=True, release_ns=220)

@@ -15,6 +15,9 @@ MODEL = ROOT / "build/logic/dem_scrambler_cosim.vvp"
 # Trapezoidal steps at the default tolerance move no residue by more than 0.02 mV against
 # gear at reltol=1e-4, at a third of the cost.
 OPTIONS = "method=trap reltol=1e-3"
+# Stepped inputs move this far into a cycle, after p2e has fallen and the previous residue is
+# read, so that their edge does not couple into a residue at its read instant.
+INPUT_EDGE_NS = 10
 SAVED = ["vinp_src", "vinn_src", "outp", "outn", "xstage.p1e", "xstage.p2e", "code0", "code1", "code2",
          "pos0", "pos1", "pos2", "neg0", "neg1", "neg2"]
 
@@ -118,11 +121,25 @@ def levels(logic_high, time_ns=None):
 
 
 def control_sources(vdd, trim_code, freeze, release_ns):
-    """Reset, freeze and trim inputs of the logic."""
+    """Reset, freeze and trim inputs of the logic.
+
+    trim_code is one code, or (time_ns, code) steps, the first at time 0. The logic registers
+    the trim on clk_logic, so a step takes effect at the next p1 after it.
+    """
     sources = [f"Vrst rst_src 0 {levels(vdd, release_ns)}",
                f"Vfreeze freeze_src 0 dc {vdd if freeze else 0}"]
+    steps = [(0, trim_code)] if isinstance(trim_code, int) else list(trim_code)
+    if not steps or steps[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(steps, steps[1:])):
+        raise ValueError(f"trim steps {steps!r} must start at 0 and rise in time")
     for bit in range(4):
-        sources.append(f"Vtrim{bit} trim{bit}_src 0 dc {vdd if trim_code >> bit & 1 else 0}")
+        values = [vdd if code >> bit & 1 else 0 for _, code in steps]
+        if len(steps) == 1:
+            sources.append(f"Vtrim{bit} trim{bit}_src 0 dc {values[0]}")
+            continue
+        points = [f"0 {values[0]}"]
+        for (time_ns, _), before, after in zip(steps[1:], values, values[1:]):
+            points.append(f"{time_ns}n {before} {time_ns + 0.1:g}n {after}")
+        sources.append(f"Vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})")
     return sources
 
 
@@ -133,12 +150,21 @@ def input_sources(points):
     return [f"Vinp vinp_src 0 pwl({positive})", f"Vinn vinn_src 0 pwl({negative})"]
 
 
-def check_logic_moves(table, vdd):
+def check_logic_moves(table, vdd, names=("pos0", "pos1", "pos2", "neg0", "neg1", "neg2")):
     """Every element drive must reach both levels, or the logic did not run."""
-    for name in ["pos0", "pos1", "pos2", "neg0", "neg1", "neg2"]:
+    for name in names:
         values = table[name]
         if max(values) < 0.9 * vdd or min(values) > 0.1 * vdd:
             sys.exit(f"the logic's {name} never switched: the co-simulation did not run")
+
+
+def common_mode_mv(table, vdd, start, count=None):
+    """Worst output common-mode error in mV over the cycles read; stops the bench past 20 mV."""
+    values = residue.read_common_modes(table, vdd, start)[:count]
+    try:
+        return residue.check_common_mode(values)
+    except residue.RecordError as error:
+        sys.exit(f"the residues are void: {error}")
 
 
 def measured(text, name):

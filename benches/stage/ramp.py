@@ -32,6 +32,7 @@ def main():
     records = residue.cycles(table, run.vdd, start=WARMUP * period * 1e-9)[:CYCLES]
     if len(records) < CYCLES:
         raise SystemExit(f"only {len(records)} of {CYCLES} cycles in the record")
+    common_mode = common.common_mode_mv(table, run.vdd, WARMUP * period * 1e-9, CYCLES)
     with open(run.folder / "ramp_cycles.csv", "w") as out:
         out.write("vin,code,residue\n")
         out.writelines(f"{vin:.6f},{code},{r:.6f}\n" for vin, code, r in records)
@@ -42,6 +43,7 @@ def main():
     print(f"residue_peak_pct = {residue.residue_peak_pct(records):.3f}")
     print(f"power_mw = {power:.4f}")
     print(f"ref_dc_ua = {reference:.4f}")
+    print(f"cm_error_mv = {common_mode:.2f}")
 
 
 if __name__ == "__main__":

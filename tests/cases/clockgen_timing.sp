@@ -43,7 +43,8 @@ Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic clo
 Xdrivers vdd 0 p1 p1b p2 p2b p2d p2db pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3
 + dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
 + t0 tb0 t1 tb1 t2 tb2 t3 tb3 drivers
-Xarray vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p2 p2b
+* input NMOS gates on p1 here, in place of the stage's bootstrapped lines
+Xarray vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p1 p1 p2 p2b
 + dp0 dpb0 dn0 dnb0 dz0 dzb0 dp1 dpb1 dn1 dnb1 dz1 dzb1 dp2 dpb2 dn2 dnb2 dz2 dzb2
 + t0 tb0 t1 tb1 t2 tb2 t3 tb3 array
 
