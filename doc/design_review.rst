@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1. The table gives each finding, its severity, the fix and what covers it now.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R6. The table gives each finding, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A passive SC CMFB on the first-stage NMOS loads closes a positive common-mode loop, and the outputs run to a rail.
      - serious
      - cmc drives part of the second stage's PMOS sources; the first stage holds its own common mode.
-     - loop bench, cm_pm_deg 96.6 to 98.2 degrees at the four corners; the stage ramp holds the output common mode near 0.6 V at every corner. A planted fault that crosses the loop bench's feedback units must read a negative margin.
+     - loop bench, cm_pm_deg 78.9 to 93.5 degrees at the four corners; the stage benches fail when the output common mode is more than 20 mV from 0.6 V in a cycle that they read. A planted fault that crosses the array's outputs in the loop bench must read a negative margin.
    * - F2
      - Ladder current through the 50 ohm reference sources shifts the DAC level by 0.625 mV and the rebuilt input by 0.117 % FS.
      - serious
      - The ladder has its own reference pins.
-     - stage bench prints ref_dc_ua, 0.35 to 0.40 uA at the four corners (the charge of the DAC units, no ladder current); ramp_typical met at 0.032 % FS
+     - stage bench prints ref_dc_ua, 0.35 to 0.40 uA at the four corners (the charge of the DAC units, no ladder current); ramp_typical met at 0.030 % FS
    * - F3
      - A residue peak in % of 0.8 V could never reach 100, so a comparator 60 mV off would pass.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - CI's CPU time was about 220 minutes.
      - serious
      - Only the stage ramp runs 100 cycles; mismatch runs a 36-cycle window; trim from one measurement; model rows at tt.
-     - the first full run measured about 130 CPU minutes (stage 44, trim 48, settle 14, window 14, comparators 12, the rest under 2); the closing record gives the per-bench figures
+     - the full runs are timed bench by bench, and the closing record of each change gives CI's CPU minutes
    * - F5
      - At ss_cold the comparator pairs have about 0.2 V overdrive and offset grows.
      - minor
@@ -40,22 +40,22 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A 66 dB gain floor leaves 0.28 % gain drift against 0.3 %.
      - minor
      - DC gain at least 74 dB at every corner, 1/(A beta) moves at most 0.1 % within a process.
-     - loop bench dc_gain_db 75.5 to 77.8 dB at the four corners; trim bench holds the 27 C code over supply and temperature with 0.15 % worst
+     - loop bench dc_gain_db 75.4 to 77.8 dB at the four corners (70.2 to 72.7 dB for the fast process at 85 C, a crossing, see doc/crossings.rst); trim bench holds the 27 C code over supply and temperature with 0.19 % worst
    * - F7
      - The CM crossover sat close to the non-dominant pole, giving 51 degrees.
      - minor
      - Non-dominant pole at least 2.5 times the larger crossover.
-     - loop bench: differential margin 67.7 degrees or more and common-mode margin 96.6 degrees or more at the four corners
+     - loop bench with the extracted array: differential margin 75.3 degrees or more and common-mode margin 78.9 degrees or more at the four corners, and 67.5 degrees or more for the fast process at 85 C (row phase_margin_fast_hot)
    * - F8
      - C_x left out the input pair, so beta is 0.20 and settling at 20 MS/s misses.
      - minor
      - C_x = 200 fF in the budget, GBW target 350 MHz.
-     - settle bench at 20 MHz (stretch row): 0.0046 % FS worst on the schematic array
+     - settle bench at 20 MHz (stretch row): 0.028 % FS worst on the extracted array
    * - F9
      - The DAC could first apply the previous cycle's code when p2 rises.
      - minor
      - DAC switches engage on p2d, drivers are break-before-make.
-     - settle bench, step from -FS to +FS: 0.0041 % FS worst at 10 MHz on the schematic array
+     - settle bench, step from -FS to +FS: 0.0017 % FS worst at 10 MHz on the extracted array
    * - F10
      - Unregistered trim pins would change the feedback capacitance during hold.
      - minor
@@ -65,7 +65,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Timing budgets were stated at ss_cold, while gates are slower at ss_hot.
      - minor
      - Budgets hold at the slower of ss_hot and ss_cold.
-     - stage and settle benches run at ss_hot; the settle bench prints the p1/p2 non-overlap (1.24 ns at ss_hot, 0.66 ns at ff_cold)
+     - stage and settle benches run at ss_hot; the settle bench prints the p1/p2 non-overlap (1.25 ns at ss_hot, 0.66 ns at ff_cold)
    * - F12
      - The trim step in signal gain and in the jump sum differ; the gain was not defined.
      - minor
@@ -76,3 +76,28 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - Field k takes state bits k, k+5 and k+10.
      - scrambler testbench prints pair_error_pct (8.05 % over one period); ``tests/test_logic.py`` fails it above 15 % and shows the adjacent fields at 163 %
+   * - R2
+     - The jump sum added the input's share of each step back at the ideal gain of 4, which read the gain error 10 (4 - G) % high and the trim step as 0.138 % per code.
+     - serious
+     - The share is added back with the signal gain fitted in the same run, within each code.
+     - ``tests/test_residue.py``: G = 3.96 with exact DAC steps gives 0 (+0.4 % at the ideal gain), and gain and steps both off give the known error. The trim bench searches at codes 8 and 7 in one run and prints step_pct, held to 0.18 to 0.22 % by the row trim_step: 0.204 to 0.208 % per code at tt, ss_hot and ff_cold on the extracted array
+   * - R3
+     - After the supply ramp the output common mode came within 20 mV of VCM only at 1.8 to 2.1 us, while the trim bench read its jumps from 0.8 us.
+     - serious
+     - cm1 is reset to the equalised first-stage outputs in p1, a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current, and the refresh caps are 120 fF.
+     - powerup bench and the row powerup_common_mode (20 mV at the ends of cycles 10 to 15): 4.4 mV at worst (ss_cold), within 20 mV by 0.38 to 0.48 us. The stage, window, settle and trim benches fail when the common mode is more than 20 mV off in a cycle that they read (``residue.check_common_mode``, tested in ``tests/test_residue.py``), and the settle bench warms up for 1 us instead of 2.
+   * - R4
+     - The loop bench closed the hold loop through stand-in capacitors.
+     - minor
+     - The loop bench holds circuits/array.sp in its hold state, simulated from the drawn array's extraction.
+     - loop bench at every corner: 75.3 degrees or more, common mode 78.9 degrees or more; at the crossings in ``doc/crossings.rst``
+   * - R5
+     - The OTA's vbn port was not used.
+     - minor
+     - Dropped from the OTA.
+     - Reading of circuits/ota.sp and its instances.
+   * - R6
+     - The input transmission gates are near threshold at mid-rail at ss_cold, which gives a sampled third harmonic near -35 dBc near Nyquist.
+     - serious
+     - One bootstrapped gate line a side (circuits/bootstrap.sp) for the input NMOS, with the PMOS kept.
+     - sampling bench and the row sampling_hd3 (at most -70 dBc at every corner): -84.1 dBc at tt, -79.4 dBc at ss_cold. Without the bootstrap the same bench read -34.2 dBc at ss_cold.

@@ -174,7 +174,7 @@ With the feedback units in the middle of the row and the summing lines stopping 
 Input edges read as settling error on the extracted array
 ---------------------------------------------------------
 
-With the extracted array the settle bench read 0.29 % at tt and, after the bus lines were reordered, 0.055 % at tt and 0.117 % at ss_hot. The bench stepped its input 0.4 V in 1 ns at the start of each cycle, which is also where p2e falls and the residue is read, and about 1.7 fF from each input line onto outp and bfp kicked the residue at that instant. A real input moves at most 13 mV/ns near Nyquist, 30 times slower. Every stepped input of the stage benches now moves 10 ns into its cycle, after the read, and the settle bench reads REPLACE_SETTLE at ss_hot.
+With the extracted array the settle bench read 0.29 % at tt and, after the bus lines were reordered, 0.055 % at tt and 0.117 % at ss_hot. The bench stepped its input 0.4 V in 1 ns at the start of each cycle, which is also where p2e falls and the residue is read, and about 1.7 fF from each input line onto outp and bfp kicked the residue at that instant. A real input moves at most 13 mV/ns near Nyquist, 30 times slower. Every stepped input of the stage benches now moves 10 ns into its cycle, after the read, and a run of the settle bench alone on the extracted array (``signoff sim``) then read 0.0009 % at ss_hot, as did the full run.
 
 Phase margin at fast and hot
 ----------------------------
