@@ -78,42 +78,44 @@ def code_value(bits):
     return value - 8 if value & 4 else value
 
 
+def follow(first, second):
+    """Each instant of first with the earliest instant of second after it, while there is one."""
+    pairs = []
+    for instant in first:
+        later = [t for t in second if t > instant]
+        if not later:
+            break
+        pairs.append((instant, later[0]))
+    return pairs
+
+
+def read_instants(table, vdd, start=0.0):
+    """(sampling, read) instants of every cycle: p1e falling after start, and p2e falling next."""
+    time = table["time"]
+    half = vdd / 2
+    sampling = [t for t in crossings(time, table["p1e"], half, True) if t > start]
+    return follow(sampling, crossings(time, table["p2e"], half, True))
+
+
 def cycles(table, vdd, start=0.0):
     """(vin, D, r) of every cycle whose sampling edge (p1e falling) comes after start.
 
     vin is sampled when p1e falls; D and r are read when p2e falls next.
     """
     time = table["time"]
-    half = vdd / 2
-    sampling = [t for t in crossings(time, table["p1e"], half, True) if t > start]
-    reading = crossings(time, table["p2e"], half, True)
     vin = [p - n for p, n in zip(table["vinp_src"], table["vinn_src"])]
     residue = [p - n for p, n in zip(table["outp"], table["outn"])]
     records = []
-    for instant in sampling:
-        later = [t for t in reading if t > instant]
-        if not later:
-            break
-        read = later[0]
-        bits = [sample(time, table[f"code{k}"], read) > half for k in range(3)]
+    for instant, read in read_instants(table, vdd, start):
+        bits = [sample(time, table[f"code{k}"], read) > vdd / 2 for k in range(3)]
         records.append((sample(time, vin, instant), code_value(bits), sample(time, residue, read)))
     return records
 
 
 def read_common_modes(table, vdd, start=0.0):
     """Output common mode (outp + outn) / 2 when p2e falls, in every cycle that cycles() reads."""
-    time = table["time"]
-    half = vdd / 2
-    sampling = [t for t in crossings(time, table["p1e"], half, True) if t > start]
-    reading = crossings(time, table["p2e"], half, True)
     common = [(p + n) / 2 for p, n in zip(table["outp"], table["outn"])]
-    values = []
-    for instant in sampling:
-        later = [t for t in reading if t > instant]
-        if not later:
-            break
-        values.append(sample(time, common, later[0]))
-    return values
+    return [sample(table["time"], common, read) for _, read in read_instants(table, vdd, start)]
 
 
 def common_mode_error_mv(values, vcm=VCM):

@@ -21,11 +21,7 @@ def reads(table, vdd):
     time, p2e, half = table["time"], table["xstage.p2e"], vdd / 2
     rises = residue.crossings(time, p2e, half, False)
     falls = residue.crossings(time, p2e, half, True)
-    pulses = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if later:
-            pulses.append((later[0] - rise, later[0]))
+    pulses = [(fall - rise, fall) for rise, fall in residue.follow(rises, falls)]
     if len(pulses) < 4:
         raise residue.RecordError(f"{len(pulses)} hold phases in the record")
     longest = max(range(len(pulses)), key=lambda k: pulses[k][0])
