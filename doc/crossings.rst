@@ -51,6 +51,10 @@ The table holds every figure of the last ``make crossings`` run, made on the com
 Misses and what was done
 ------------------------
 
+The first run was made on the schematic array with the first Miller network (270 fF, 1.5 kohm) and the settle bench's input edges still at the read instant. Its figures were kept from that run's values before the next run replaced them.
+
+.. include:: crossings_first_table.rst
+
 The first run, with the schematic array and the first Miller network (270 fF, 1.5 kohm), missed the hold-loop phase margin for the fast process at 85 C: 57.2 degrees at 1.14 V and 56.1 degrees at 1.26 V (54.4 degrees with the extracted array). The Miller network is now 350 fF with 2.2 kohm, and the case is kept as the row phase_margin_fast_hot of ``signoff/geotrim.toml`` (ff_cold process at 85 C and both supplies), which CI runs.
 
 The OTA's DC gain misses the plan's floor of 74 dB for the fast process at 85 C in both runs (70.2 dB at 1.14 V, 71.7 dB at 1.26 V and 72.7 dB with wcs passives in the last). The floor is a design target of the plan, not a row of the specification. It protects the gain after trim, and gain_after_trim is run by CI at exactly these conditions (ff_cold process at 85 C and 1.14 and 1.26 V), where it is met. The gain was not raised.

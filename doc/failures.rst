@@ -180,3 +180,18 @@ Phase margin at fast and hot
 ----------------------------
 
 The first run of the crossings gave 56.1 and 57.2 degrees of hold-loop margin for the fast process at 85 C (1.26 and 1.14 V), and 54.4 degrees with the extracted array, because the second stage's gm falls when hot and the nulling resistor of 1.5 kohm left the zero far above the crossover. Miller caps of 350 fF (from 270 fF) and 2.2 kohm nulling resistors give 67.5 to 68.1 degrees there and 75.3 degrees at ff_cold, at some 20 % of the crossover frequency. The case is kept as the row phase_margin_fast_hot.
+
+Power-up bench read before the hold ended
+-----------------------------------------
+
+The powerup bench's first read window ended at the clock period's boundary, but p2e falls about 1.2 ns later, so it missed the end of every hold phase. The window now wraps past the boundary up to the fall of p2e.
+
+Array bench read the feedback unit low
+--------------------------------------
+
+At 1 MHz the feedback unit's transmission gate (about 10 kohm at mid-rail at ss_cold) took 0.018 % off the feedback unit's charge in the array's own bench. The bench now reads at 10 kHz.
+
+Trim step at the edge of its range on the extracted array
+---------------------------------------------------------
+
+With the extracted array the trim step read 0.217 % per code at tt and 0.219 % at ff_cold, against 0.18 to 0.22 %, because the bridge node's wiring couples to the summing node. The bridge capacitor went from 1.45 to 1.40 um on a side (3.39 to 3.16 fF), and the step reads 0.204 to 0.208 %.
