@@ -5,9 +5,9 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout test signoff sim crossings plots clean
+.PHONY: all rtl model layout test signoff sim crossings plots clean
 
-all: rtl layout
+all: rtl model layout
 
 rtl: build/logic/dem_scrambler.vvp build/logic/dem_scrambler_cosim.vvp
 
@@ -18,6 +18,13 @@ build/logic/dem_scrambler.vvp: rtl/dem_scrambler.sv
 # co-simulation model for ngspice's d_cosim
 build/logic/dem_scrambler_cosim.vvp: rtl/dem_scrambler.sv rtl/dem_scrambler_cosim.sv
 	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# real-number stage model with the scrambler, as chip simulation compiles it
+model: build/model/geotrim_stage.vvp
+
+build/model/geotrim_stage.vvp: model/params.sv model/sampler.sv model/subadc.sv model/mdac.sv model/stage.sv rtl/dem_scrambler.sv
+	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # drawn array, from the kit's PCells (the Python needs the klayout module)

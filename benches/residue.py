@@ -208,3 +208,16 @@ def trim_code(error_pct, start, step_pct, codes=16):
     if not (math.isfinite(step_pct) and step_pct > 0):
         raise RecordError(f"trim step {step_pct!r} % per code: the trim does not lower the gain")
     return min(codes - 1, max(0, start + round(error_pct / step_pct)))
+
+
+def element_levels(table, vdd, start=0.0):
+    """(pos, neg) bit lists, element 0 first, of every cycle that cycles() reads, at its read instant."""
+    time = table["time"]
+    levels = []
+    for _, read in read_instants(table, vdd, start):
+        pos = [sample(time, table[f"pos{e}"], read) > vdd / 2 for e in range(3)]
+        neg = [sample(time, table[f"neg{e}"], read) > vdd / 2 for e in range(3)]
+        if any(p and n for p, n in zip(pos, neg)):
+            raise RecordError(f"an element is driven both ways at {read:.4g} s")
+        levels.append((pos, neg))
+    return levels

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """100-cycle ramp of the whole stage with the scrambler co-simulated."""
 
+import sys
+
 import common
 from common import residue
+
+sys.path.insert(0, str(common.ROOT / "benches" / "model"))
+import blocks  # noqa: E402
 
 CYCLES = 100
 WARMUP = 10
@@ -16,7 +21,8 @@ def main():
     first = WARMUP * period + period / 2
     last = first + (CYCLES - 1) * period
     tstop = last + period
-    sources = common.input_sources([(0, -SPAN), (first, -SPAN), (last, SPAN), (tstop, SPAN)])
+    points = [(0, -SPAN), (first, -SPAN), (last, SPAN), (tstop, SPAN)]
+    sources = common.input_sources(points)
     sources += common.control_sources(run.vdd, TRIM_CODE, freeze=False, release_ns=2 * period + 20)
     start, stop = f"{WARMUP * period}n", f"{(WARMUP + CYCLES) * period}n"
     measures = [
@@ -36,6 +42,10 @@ def main():
     with open(run.folder / "ramp_cycles.csv", "w") as out:
         out.write("vin,code,residue\n")
         out.writelines(f"{vin:.6f},{code},{r:.6f}\n" for vin, code, r in records)
+    model = model_residues(run, table, records, points, period)
+    with open(run.folder / "model_cycles.csv", "w") as out:
+        out.write("vin,code,residue,model_residue\n")
+        out.writelines(f"{vin:.6f},{code},{r:.6f},{m:.6f}\n" for (vin, code, r), m in zip(records, model))
 
     power = -common.measured(text, "idd") * run.vdd * 1e3
     reference = max(abs(common.measured(text, "irp")), abs(common.measured(text, "irn"))) * 1e6
@@ -44,6 +54,32 @@ def main():
     print(f"power_mw = {power:.4f}")
     print(f"ref_dc_ua = {reference:.4f}")
     print(f"cm_error_mv = {common_mode:.2f}")
+    print(f"model_error_pct = {blocks.model_error_pct([r for _, _, r in records], model):.5f}")
+
+
+def model_residues(run, table, records, points, period):
+    """The stage model's residue in each cycle, for the transistors' input and element levels.
+
+    Its parameters come from this corner's netlist and block runs; its thresholds from this ramp.
+    """
+    try:
+        values = blocks.stage_parameters(run, run.header, run.netlist, period)
+        values.update({f"threshold{k}": fraction for k, fraction in enumerate(blocks.ramp_thresholds(records))})
+        blocks.write_parameters(run.folder / "model_params.txt", values)
+
+        start = WARMUP * period * 1e-9
+        instants = residue.read_instants(table, run.vdd, start)[:CYCLES]
+        levels = residue.element_levels(table, run.vdd, start)[:CYCLES]
+        (run.folder / "model_input.txt").write_text("".join(f"{t:.4f} {v:.7f}\n" for t, v in points))
+        (run.folder / "model_cycles.txt").write_text("".join(
+            f"{sample * 1e9:.4f} {(read - sample) * 1e9:.4f} {blocks.levels_text(pos, neg)} {TRIM_CODE}\n"
+            for (sample, read), (pos, neg) in zip(instants, levels)))
+        output = blocks.icarus(run.folder, common.ROOT / "benches" / "model" / "replay_tb.sv", "replay",
+                               ["+geotrim_params=model_params.txt", "+input=model_input.txt",
+                                "+cycles=model_cycles.txt"])
+        return [r for _, r in blocks.replay_residues(output, len(records))]
+    except (blocks.BlockError, residue.RecordError) as error:
+        sys.exit(f"stage model: {error}")
 
 
 if __name__ == "__main__":

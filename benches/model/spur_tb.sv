@@ -1,0 +1,67 @@
+// Stage model with the scrambler, sampling a coherent sine; prints each cycle's code and residue.
+`timescale 1ns / 1ps
+// +samples=N and +bin=K set a sine of K periods in N cycles of 100 ns, +amplitude=V its
+// differential peak, +freeze=1 holds the identity permutation, +trim=CODE the trim pins.
+module spur_tb;
+  localparam real VCM = 0.6;
+  localparam real VREFP = 0.8;
+  localparam real VREFN = 0.4;
+  localparam real PERIOD = 100.0;
+  localparam int WARMUP = 4;
+  localparam real PI = 3.14159265358979;
+
+  logic clk = 1'b1;
+  logic rst_n = 1'b0;
+  logic freeze = 1'b0;
+  logic [3:0] trim = 4'd0;
+  real vinp = VCM, vinn = VCM;
+  real outp, outn;
+  wire [5:0] th;
+  wire [2:0] pos, neg, code;
+  wire [3:0] trim_q;
+  wire clk_logic;
+
+  geotrim_stage #(.STEP_NS(10.0)) dut (
+      .clk(clk), .vinp(vinp), .vinn(vinn), .vrefp(VREFP), .vrefn(VREFN), .vcm(VCM),
+      .vrefp_ladder(VREFP), .vrefn_ladder(VREFN), .outp(outp), .outn(outn), .th(th),
+      .pos(pos), .neg(neg), .trim_q(trim_q), .clk_logic(clk_logic)
+  );
+
+  dem_scrambler logic_core (
+      .clk_logic(clk_logic), .rst_n(rst_n), .freeze(freeze), .th(th), .trim(trim),
+      .pos(pos), .neg(neg), .code(code), .trim_q(trim_q)
+  );
+
+  int samples, signal_bin, frozen, trim_code;
+  real amplitude;
+
+  // input, updated every 10 ns
+  initial begin
+    if (!$value$plusargs("samples=%d", samples) || !$value$plusargs("bin=%d", signal_bin)
+        || !$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("freeze=%d", frozen)
+        || !$value$plusargs("trim=%d", trim_code))
+      $fatal(1, "spur_tb: needs +samples +bin +amplitude +freeze +trim");
+    forever begin
+      vinp = VCM + amplitude / 2 * $sin(2 * PI * signal_bin * ($realtime / PERIOD - WARMUP) / samples);
+      vinn = 2 * VCM - vinp;
+      #10;
+    end
+  end
+
+  initial begin
+    #1;
+    freeze = frozen[0];
+    trim = trim_code[3:0];
+    #(PERIOD / 4) rst_n = 1'b1;
+    for (int cycle = 0; cycle < WARMUP + samples; cycle++) begin
+      // sampling edge at the middle of the cycle, read at the end of hold
+      #(PERIOD / 2 - (cycle == 0 ? PERIOD / 4 + 1 : 0)) clk = 1'b0;
+      #(PERIOD / 2 - 1);
+      if (cycle >= WARMUP) $display("sample %0d %0d %.9f", cycle - WARMUP, $signed(code), outp - outn);
+      #1 clk = 1'b1;
+    end
+    $display("samples %0d", samples);
+    $finish;
+  end
+
+endmodule
