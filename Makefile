@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl model layout test signoff sim crossings plots clean
+.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check clean
 
 all: rtl model layout
 
@@ -48,9 +48,32 @@ crossings: rtl layout
 	-signoff run benches/crossings.toml
 	$(PYTHON) doc/crossings.py build/signoff/crossings/spec/values.csv doc/crossings_table.rst
 
-# datasheet curve, from the tt ramp of the last `make signoff`, and the drawn array
-plots: build/signoff/geotrim/spec/stage/tt/ramp_cycles.csv doc/array_layout.png
-	$(PYTHON) doc/plots.py $< doc/ramp_tt.png
+# datasheet curves from the records of the last `make signoff`, and the drawn array
+RECORDS ?= build/signoff/geotrim/spec
+plots: doc/array_layout.png
+	$(PYTHON) doc/plots.py $(RECORDS) doc
+
+# production trim at tt, 27 C and 1.2 V on the drawn array, extracted by signoff as the stage
+# benches simulate it (TRIM_ARRAY=circuits/array.sp takes the schematic)
+TRIM_DIR ?= build/trim
+TRIM_ARRAY ?= $(TRIM_DIR)/array.spice
+# feedback units of the known-error netlist, in % of their capacitance (about five codes)
+TRIM_CHANGE ?= -1
+
+trim: rtl $(TRIM_ARRAY)
+	$(PYTHON) -m trim.cells $(TRIM_ARRAY) $(TRIM_DIR)/cells.spice
+	$(PYTHON) -m trim $(TRIM_DIR)/cells.spice --folder $(TRIM_DIR)/run
+
+# two trim runs side by side, about ten minutes each, so outside CI
+trim-check: rtl $(TRIM_ARRAY)
+	$(PYTHON) tests/cases/array_gain_error.py $(TRIM_ARRAY) $(TRIM_DIR)/check/array.spice --change $(TRIM_CHANGE)
+	$(PYTHON) -m trim.cells $(TRIM_ARRAY) $(TRIM_DIR)/check/nominal.spice
+	$(PYTHON) -m trim.cells $(TRIM_DIR)/check/array.spice $(TRIM_DIR)/check/known.spice
+	$(PYTHON) -m trim.check $(TRIM_DIR)/check/nominal.spice $(TRIM_DIR)/check/known.spice \
+		--change $(TRIM_CHANGE) --folder $(TRIM_DIR)/check
+
+$(TRIM_DIR)/array.spice: build/layout/array.gds
+	signoff extract $(CONFIG) array --out $(TRIM_DIR)/extract --to $(TRIM_DIR)
 
 doc/array_layout.png: build/layout/array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/array.gds $@

@@ -159,5 +159,10 @@ foreach mode 1 2
 end
 let dc_gain_db = db(gain[0])
 echo "dc_gain_db = $&dc_gain_db"
+
+* differential loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tdiff
 .endc
 .end

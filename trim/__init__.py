@@ -1,0 +1,1 @@
+"""Production trim of the interstage gain: search at two codes, choose, check."""

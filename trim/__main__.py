@@ -1,0 +1,3 @@
+from trim.run import main
+
+main()
