@@ -195,3 +195,33 @@ Trim step at the edge of its range on the extracted array
 ---------------------------------------------------------
 
 With the extracted array the trim step read 0.217 % per code at tt and 0.219 % at ff_cold, against 0.18 to 0.22 %, because the bridge node's wiring couples to the summing node. The bridge capacitor went from 1.45 to 1.40 um on a side (3.39 to 3.16 fF), and the step reads 0.204 to 0.208 %.
+
+Track constant of the model below zero
+--------------------------------------
+
+The first run of the stage model gave held samples near -1160 V. The input gates' lag at the sampling edge is only 30 to 50 ps times the slope, close to the simulator's resolution, and the quadratic fit of tau over the input range went below zero where it was evaluated outside that range (the plate started from 0 V). tau is now evaluated within the span it was fitted over and never below zero, and the plate starts from the first input.
+
+Loop gain of the model read below the plateau
+---------------------------------------------
+
+The model's AC run first read the loop gain at its lowest frequency, 387 at 100 Hz at tt, where gate and junction leakage on the summing nodes lower it. The hold phase is far too short for that leakage to act, and with that gain the model's gain was 0.07 % below the transistors'. The model now takes the top of the loop gain's plateau (555 at tt, near 3 kHz). The summing-node capacitance that follows from it is 1.7 pF, because the input pair's gate-drain capacitance is multiplied by the first stage's gain, so it is read from the loop and not from the netlist.
+
+Ramp residue offset in the model
+--------------------------------
+
+On the tt and ss_hot ramps of the previous CI run the model's residue stood 0.16 and 0.27 mV above the transistors' over the whole ramp, while at the trim bench's settled inputs the two agreed within 0.1 mV. The transistors take their sample about 0.36 ns (tt) before p1e crosses half the supply, which on the ramp's 79 mV/us is an offset. The model's track run now drives a rising and a falling ramp and reads the aperture and the sampling offset from the floating top plates, and model_error_pct on the tt record went from 0.046 to 0.034 % FS.
+
+DEM gain in the model below the stretch row
+-------------------------------------------
+
+The first SFDR draws of the model bench held the trim at code 7 and gave a median gain of -0.06 dB for DEM, because a drawn feedback unit's error is a gain error that DEM cannot scramble. Each draw is now trimmed as production would trim it, which gives 2.21 dB, still under the 6 dB of the stretch row dem_sfdr_gain. After trim, up to half a step (0.1 %) of DAC step error is left on every element alike, as large as the element mismatch at the kit's sigma (about 0.06 % per element), and DEM only spreads the latter. A finer trim would be needed, and none was made.
+
+Noise above the plan's budget
+-----------------------------
+
+The noise bench estimates 211 uV rms at the input at tt and 229 uV at ss_hot, against about 150 uV in the plan's OTA budget and 225 uV of 10-bit quantization noise. Most of it is the OTA's closed-loop noise between 10 MHz and 1 GHz (input pair 41 %, first-stage loads 18 %, second stage 23 % of the power). No row of the specification holds the noise, and the OTA was not changed.
+
+Scrambler's threshold paths over 1 ns
+-------------------------------------
+
+The first routed scrambler took 1.90 ns from th to code and 1.15 to 1.46 ns from th to pos and neg at the kit's slow corner (1.08 V, 125 C) with 5 % derate, against 1 ns. The code was summed from the permuted drives, so an adder sat behind the rank multiplexers and loaded the drive nets. The rank of each element is now held one-hot in registers, so th reaches each drive through one AND-OR, and the code is summed from the threshold pairs, which every ordering covers once. The code goes to the back end at p2d and has no 1 ns bound of its own. The worst path, th[1] to pos[2], now takes 0.951 ns (flow bench, 0.049 ns of setup slack).

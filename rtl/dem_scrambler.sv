@@ -3,7 +3,8 @@
 // A 15-bit LFSR (x^15 + x^14 + 1) advances 15 steps a cycle, and the first of its five 3-bit
 // fields below six picks one of the six orderings. Each field takes state bits k, k+5 and k+10,
 // so a field is made of bits that all change in one cycle and successive orderings are independent.
-// The thermometer code maps to pos/neg by each element's rank, and the code sent on is what the DAC applied.
+// The thermometer code maps to pos/neg by each element's rank, held one-hot in registers so that
+// th reaches each drive through one AND-OR, and the code sent on is what the DAC applied.
 module dem_scrambler (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -60,31 +61,61 @@ module dem_scrambler (
     end
   end
 
-  // rank of each element
-  logic [1:0] rank [3];
+  // rank of each element in the next ordering, one-hot (bit r set for rank r)
+  logic [2:0] rank_next [3];
+  logic [2:0] rank [3];
   always_comb begin
-    case (perm)
-      3'd0:    begin rank[0] = 2'd0; rank[1] = 2'd1; rank[2] = 2'd2; end
-      3'd1:    begin rank[0] = 2'd0; rank[1] = 2'd2; rank[2] = 2'd1; end
-      3'd2:    begin rank[0] = 2'd1; rank[1] = 2'd0; rank[2] = 2'd2; end
-      3'd3:    begin rank[0] = 2'd1; rank[1] = 2'd2; rank[2] = 2'd0; end
-      3'd4:    begin rank[0] = 2'd2; rank[1] = 2'd0; rank[2] = 2'd1; end
-      default: begin rank[0] = 2'd2; rank[1] = 2'd1; rank[2] = 2'd0; end
+    case (perm_next)
+      3'd0:    begin rank_next[0] = 3'b001; rank_next[1] = 3'b010; rank_next[2] = 3'b100; end
+      3'd1:    begin rank_next[0] = 3'b001; rank_next[1] = 3'b100; rank_next[2] = 3'b010; end
+      3'd2:    begin rank_next[0] = 3'b010; rank_next[1] = 3'b001; rank_next[2] = 3'b100; end
+      3'd3:    begin rank_next[0] = 3'b010; rank_next[1] = 3'b100; rank_next[2] = 3'b001; end
+      3'd4:    begin rank_next[0] = 3'b100; rank_next[1] = 3'b001; rank_next[2] = 3'b010; end
+      default: begin rank_next[0] = 3'b100; rank_next[1] = 3'b010; rank_next[2] = 3'b001; end
     endcase
   end
 
-  // thermometer to element levels
-  // An element is positive only when both of its thresholds are set and negative only when both
-  // are clear, so a bubble costs accuracy but never drives pos and neg together.
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) begin
+      rank[0] <= 3'b001;
+      rank[1] <= 3'b010;
+      rank[2] <= 3'b100;
+    end else if (freeze) begin
+      rank[0] <= 3'b001;
+      rank[1] <= 3'b010;
+      rank[2] <= 3'b100;
+    end else begin
+      for (int e = 0; e < 3; e++) rank[e] <= rank_next[e];
+    end
+  end
+
+  // threshold pairs of each rank
+  // Rank r is positive when th[3 + r] and th[2 - r] are both set and negative when both are
+  // clear, so a bubble costs accuracy but never drives pos and neg together.
+  logic [2:0] high, low;
+  always_comb begin
+    for (int r = 0; r < 3; r++) begin
+      high[r] = th[3 + r] & th[2 - r];
+      low[r] = ~th[3 + r] & ~th[2 - r];
+    end
+  end
+
+  // element drives
+  always_comb begin
+    for (int e = 0; e < 3; e++) begin
+      pos[e] = rst_n & |(rank[e] & high);
+      neg[e] = rst_n & |(rank[e] & low);
+    end
+  end
+
+  // The ordering covers every rank once, so the sum that the DAC applied follows from the
+  // pairs alone, which keeps the adder off the drives' path.
   logic signed [2:0] sum;
   always_comb begin
     sum = 3'sd0;
-    for (int e = 0; e < 3; e++) begin
-      pos[e] = rst_n & th[3 + rank[e]] & th[2 - rank[e]];
-      neg[e] = rst_n & ~th[3 + rank[e]] & ~th[2 - rank[e]];
-      sum = sum + $signed({2'b00, pos[e]}) - $signed({2'b00, neg[e]});
-    end
-    code = sum;
+    for (int r = 0; r < 3; r++)
+      sum = sum + $signed({2'b00, high[r]}) - $signed({2'b00, low[r]});
+    code = rst_n ? sum : 3'sd0;
   end
 
 endmodule
