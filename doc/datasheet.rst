@@ -1,7 +1,11 @@
 Geotrim front stage datasheet
 =============================
 
-Geotrim samples a 0.8 V differential input on four 200 fF MIM units per side, resolves 2.5 bits with six dual-pair comparators, and passes on the residue r = 4 vin - D Vref for the back end of a 10-bit, 10 MS/s pipeline. The three DAC units are 3-level elements whose order is scrambled every cycle, and a bridged 4-bit trim moves the gain in 0.2 % steps in both directions. The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other blocks are transistor schematics. Every figure below is from one run of ``.ci/run`` on a clean clone of the commit that bootstrapped the input gates and drew the array (``signoff run`` on signoff/array.toml and signoff/geotrim.toml), which CI repeats.
+Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It samples a 0.8 V differential input on four 200 fF MIM units per side, resolves 2.5 bits with six dual-pair comparators, and hands the residue r = 4 vin - D Vref to the back end with the code D (-3 to +3). The three DAC units are 3-level elements whose order is scrambled every cycle by the scrambler (zero-order DEM), and a bridged 4-bit trim moves the interstage gain in 0.2 % steps in both directions, so that production test can set it to four.
+
+The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
+
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 955cbfe, the run that CI repeats (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
 
 Pins
 ----
@@ -11,13 +15,13 @@ Pins
 
    * - Pin
      - Direction
-     - Level
+     - Level and use
    * - vdd, vss
      - supply
-     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V, with 9 pF of decoupling inside the stage
    * - clk
      - input
-     - 10 MHz square wave, sampling while high
+     - 10 MHz square wave; the stage samples while it is high (p1)
    * - vinp, vinn
      - input
      - 0.6 V common mode, 0.8 V differential full scale
@@ -26,19 +30,45 @@ Pins
      - 0.8, 0.4 and 0.6 V; DAC charge only, no DC current
    * - vrefp_ladder, vrefn_ladder
      - input
-     - 0.8 and 0.4 V; 12.6 uA through the ladder
+     - 0.8 and 0.4 V; 12.6 uA through the comparator ladder
    * - outp, outn
      - output
      - residue, 0.6 V common mode, valid when p2e falls
    * - th[5:0]
      - output
-     - comparator decisions to the scrambler
+     - comparator decisions, to the scrambler
    * - pos[2:0], neg[2:0], trim_q[3:0]
      - input
-     - element levels and registered trim code from the scrambler
+     - element levels and registered trim code, from the scrambler
    * - clk_logic
      - output
      - scrambler clock, rising with p1
+
+The scrambler (rtl/dem_scrambler.sv) sits between th and pos/neg. Its own pins are clk_logic, rst_n, freeze (holds the identity order and stops the LFSR), th[5:0], trim[3:0] (from the fuse register) and the outputs pos, neg, code (the sum that the DAC applied, for the back end) and trim_q.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.14 to 1.26 V
+   * - Temperature
+     - 0 to 85 C
+   * - Clock
+     - 10 MHz, 50 % duty cycle, from a 50 ohm source with 100 ps edges
+   * - Reference and input sources
+     - 50 ohm each
+   * - Load on outp and outn
+     - the next 1.5-bit stage (two 100 fF units a side behind transmission gates) and two comparator inputs
+
+Timing
+------
+
+The clock generator derives every phase from clk. p1 follows clk high and p2 clk low, with a non-overlap of 0.66 ns at ff_cold to 1.25 ns at ss_hot (settle bench). p1e falls ahead of p1 and sets the sampling instant, and lat rises with it, so the comparators decide on the same sample. p2d, a delayed copy of p2, engages the DAC once the comparators and the scrambler have settled (the scrambler's worst path from th to pos or neg is 0.95 ns at the kit's slow Liberty corner with 5 % derate). The residue is read when p2e falls at the end of the hold, and the next stage samples it then. A trim code written on trim[3:0] takes effect at the next p1.
 
 Characteristics
 ---------------
@@ -55,57 +85,57 @@ Characteristics
      - 0.030
      - 0.033 (ss_hot)
      - 0.1 at tt, 0.2 at every corner
-     - extracted array
+     - transistors, extracted array
    * - Residue settling error after a full-scale step (% FS)
      - 0.0007
      - 0.0017 (ss_cold)
      - 0.1
-     - extracted array
+     - transistors, extracted array
    * - The same at 20 MS/s (% FS)
      - 0.0049
      - 0.028 (ss_hot)
      - 0.1 (stretch)
-     - extracted array
+     - transistors, extracted array
    * - Gain error after trim, 27 C code held over 1.14 to 1.26 V and 0 to 85 C (%)
      - 0.11 (85 C, 1.14 V)
      - 0.19 (ff_cold, 85 C, 1.14 V)
      - 0.3
-     - extracted array
-   * - Gain error before trim, code 8, 27 C, 1.2 V (%)
-     - -0.26
-     - -0.29 (ff_cold)
-     -
-     - extracted array
+     - transistors, extracted array
    * - Trim step at 27 C and 1.2 V (% per code)
      - 0.205
      - 0.204 to 0.208 (ss_hot, ff_cold)
      - 0.18 to 0.22 (own row)
-     - extracted array
+     - transistors, extracted array
    * - Differential phase margin in hold (deg)
      - 76.8
      - 75.3 (ff_cold); 67.5 at ff, 85 C, 1.26 V
      - 60
-     - extracted array
+     - transistors, extracted array
    * - Common-mode phase margin in hold (deg)
      - 91.6
      - 78.9 (ss_cold)
      - 60
-     - extracted array
+     - transistors, extracted array
    * - OTA DC gain (dB)
      - 77.1
      - 75.4 (ss_hot); 70.2 at ff, 85 C, 1.14 V
      - 74 (design target)
-     - extracted array
+     - transistors, extracted array
    * - Third harmonic of the sampled input near Nyquist (dBc)
      - -84.1
      - -79.4 (ss_cold)
      - -70 (own row)
-     - extracted array
+     - transistors, extracted array
    * - Output common mode, cycles 10 to 15 after a supply ramp (mV from 0.6 V)
      - 1.0
      - 4.4 (ss_cold)
      - 20 (own row)
-     - extracted array
+     - transistors, extracted array
+   * - Peak residue around the thresholds, 3 mismatch samples (% of Vref)
+     - 63.6
+     -
+     - 100
+     - transistors, extracted array
    * - Worst comparator threshold error, 20 mismatch samples (mV)
      - 24
      - 24 (ss_cold)
@@ -120,23 +150,226 @@ Characteristics
      - 0.78
      - 0.91 (ff_cold)
      - 4 at tt
-     - extracted array
+     - transistors, extracted array
+   * - Input-referred noise, estimate (uV rms)
+     - 211
+     - 229 (ss_hot)
+     - none
+     - .noise and kT/C, extracted array
    * - Worst DAC unit charge against the feedback unit (%)
      - 0.014
      - 0.015 (ff, 85 C, 1.26 V)
      - 0.1 (own row)
      - extracted array alone
 
-The rebuilt input is (D Vref + r) / 4 through an ideal back end, with Vref = 0.4 V and no offset or gain fitted out, against the input source sampled when p1e falls. The gain error is the sum of the three residue jumps at the positive thresholds, with DEM frozen, over 3 Vref, less one. Each jump is read from one input 20 mV below and one 20 mV above its threshold, and the input's share of the step is added back with the signal gain fitted in the same run. Trim picks code 7 at tt, ss_hot and ff_cold.
+The rebuilt input is (D Vref + r) / 4 through an ideal back end, with Vref = 0.4 V and no offset or gain fitted out, against the input source sampled when p1e falls. The ramp runs with the trim at code 8. The last three digits of a figure are the simulator's, not the circuit's.
+
+Gain and trim
+-------------
+
+The interstage gain error is the sum of the three residue jumps at the positive thresholds, with DEM frozen, over 3 Vref, less one. Each jump is read from one input 20 mV below and one 20 mV above its threshold, and the input's share of the step is added back with the signal gain fitted in the same run.
+
+Production trim measures the error at codes 8 and 7 at 27 C and 1.2 V, takes the step per code from the two, picks the code, and checks it. ``make trim`` runs exactly that procedure (trim/) on the stage with the extracted array at tt. Run once on this design (build/trim/run, 9.7 minutes), it read -0.262 % before trim, a step of 0.205 % per code, picked code 7 and read -0.056 % after. The trim bench runs the same code to find the code, and then measures the gain error with that code held at the four ends of the supply and temperature ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Before trim, code 8, 27 C, 1.2 V (%)
+     - Step (% per code)
+     - Code
+     - After, 0 C 1.14 V
+     - After, 0 C 1.26 V
+     - After, 85 C 1.14 V
+     - After, 85 C 1.26 V
+   * - tt
+     - -0.262
+     - 0.205
+     - 7
+     - 0.059
+     - 0.041
+     - 0.109
+     - 0.080
+   * - ss_hot
+     - -0.243
+     - 0.204
+     - 7
+     - 0.036
+     - 0.035
+     - 0.063
+     - 0.050
+   * - ff_cold
+     - -0.287
+     - 0.208
+     - 7
+     - 0.084
+     - 0.056
+     - 0.186
+     - 0.142
+
+The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5.
+
+``make trim-check`` tests the procedure on a netlist with a known gain error: the extracted array with both feedback units made 1.0 % smaller (tests/cases/array_gain_error.py), simulated at tt. That check was run once, outside CI, on the extracted array of this design (run folder build/work/trim/make/check, not committed). The unchanged array read -0.262 % before trim and picked code 7. The changed one read +0.739 % (0.746 % expected) and picked code 12, the expected code (the optimum lies at 11.6), and read -0.118 % after trim.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the stage's noise is an estimate in two parts, made by the noise bench. The OTA's part comes from a .noise analysis of the hold loop as the loop bench builds it (OTA, CMFB and bias with the extracted array in its hold state and the next stage's load). The differential output density is integrated from 10 kHz to 10 GHz and divided by the stage gain of four. The band runs that high because the next stage samples the residue through switches much faster than the hold loop, so all the noise that the loop passes folds into its sample. Below 10 kHz the bench's floating summing nodes, which the stage resets every cycle, no longer model the circuit. The sampling network's part is 2kT/C, with C the four units of one side at the corner's capacitor model and T the run's temperature. The two parts add in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (uV rms unless stated)
+     - tt, 1.2 V, 27 C
+     - ss_hot, 1.14 V, 85 C
+     - ss_cold, 1.14 V, 0 C
+     - ff_cold, 1.26 V, 0 C
+   * - OTA noise at the output in hold
+     - 742
+     - 812
+     - 784
+     - 733
+   * - OTA noise referred to the input
+     - 185
+     - 203
+     - 196
+     - 183
+   * - Sampling capacitance per side (fF)
+     - 808
+     - 888
+     - 888
+     - 728
+   * - Sampled 2kT/C at the input
+     - 101
+     - 106
+     - 92
+     - 102
+   * - Total input-referred noise (estimate)
+     - 211
+     - 229
+     - 217
+     - 210
+
+The noise bench has no row, so ``signoff run`` does not run it, and CI does not either. These figures come from ``signoff sim`` of the noise bench at each corner on the same commit, outside CI, with the schematic OTA, CMFB and bias and the extracted array.
+
+About 85 % of the OTA's output noise power lies between 10 MHz and 1 GHz. The input pair gives 41 % of it, the first-stage loads 18 %, the second stage 23 % and the Miller zero resistors 4 % (tt). The total is above the 150 uV that the plan's OTA budget aimed at, and close to the 225 uV of 10-bit quantization noise. No row of the specification holds the noise.
+
+Real-number model
+-----------------
+
+The model (model/) has the stage's pins, with real-valued analog ports, and reads like its equations. Each side's sampler follows the input through the gates' level-dependent time constant and takes its sample an aperture ahead of the falling clock. The sub-ADC compares the sampled input with six thresholds given as fractions of the ladder reference. In hold the MDAC drives
+
+    r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset
+
+where Cfb is the feedback unit with the bridged trim units (+ for a set bit, - for a clear one), Csum = Cfb + C0 + C1 + C2, Cp is the summing node's capacitance and A the OTA's gain. The output moves to r at the slew limit and then with the hold loop's single time constant, and it is clipped at the OTA's swing. The chip's scrambler (rtl/dem_scrambler.sv itself) connects between th and pos/neg as it does around the transistors. ``make model`` compiles the model with the scrambler in Icarus.
+
+The model carries no figure of its own. Every parameter comes from block runs at the corner, in the bench that uses the model, through the file given by ``+geotrim_params=``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - C0, C1, C2, Cf and the bridged trim units
+     - read from the netlist that the bench simulates (the extracted array), cap_cmim at the corner's capacitor model plus every extracted coupling, counted differentially
+   * - A, Cp, loop time constant
+     - AC run of the hold loop (the loop bench's deck from 100 Hz): loop gain at the top of its low-frequency plateau, the OTA's gain there, and the crossover
+   * - slew rate, swing
+     - the same run's operating point: the first stage's tail current into the Miller capacitor, and open-loop copies of the OTA driven to each rail
+   * - track time constant, aperture, offset
+     - transient of both sides' input gates with their bootstraps, units and top-plate switches, the input ramping over its whole range and back
+   * - thresholds
+     - transient of subadc as wired, its input stepped 8 mV a cycle through the whole range (model bench); in the stage bench, the transistors' own decisions on the ramp
+
+Cp comes out near 1.7 pF at tt, far above the netlist's capacitance on the summing node, because the input pair's gate-drain capacitance is multiplied by the first stage's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Model residue against the transistors, worst of 100 ramp cycles (% FS)
+     - 0.034
+     - 0.044
+     - 0.035
+     - 0.026
+     - 0.1
+
+The stage bench runs the model on the transistors' input and with the element levels that the transistors applied in each cycle, so a sample that lies within a millivolt of a threshold cannot be decided differently by the two.
+
+The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.027 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap, the model's third harmonic rises to -46.2 dBc, 28.2 dB above the closed form (planted fault subadc_wrong_tap).
+
+Over 40 drawn sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), each trimmed as production would trim it, the median SFDR gains 2.21 dB with DEM on, against the 6 dB of the stretch row. After trim, up to half a step (0.1 %) of DAC step error is common to every element, as large as the element mismatch, and DEM spreads only the mismatch.
+
+Scrambler
+---------
+
+The scrambler's testbench checks it against a reference model over one full LFSR period (32767 cycles), with no failure and no unknown output after reset, and each of the six orders within 0.113 % of one sixth. ``benches/flow/run.sh`` takes it through the stock OpenROAD flow with sg13g2_stdcell at the kit's slow and fast corners, with clk_logic at 20 MHz and th to pos and neg held to 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack, worst of slow and fast, 5 % derate (ns)
+     - 0.049 (slow, th[1] to pos[2] in 0.951 ns against 1 ns)
+     - at least 0
+   * - Hold slack, worst of slow and fast, 5 % derate (ns)
+     - 0.151 (fast)
+     - at least 0
+   * - Router violations
+     - 0
+     - 0
+
+The kit's slow Liberty is characterised at 1.08 V and 125 C, beyond the stage's supply and temperature range, so the slow figures are pessimistic. The flow's own clock tree and repair steps run at both corners.
+
+Crossings
+---------
+
+The crossings of supply, temperature and passives that no sign-off corner reaches are given in the crossings document. Every block holds its rows there, except that the OTA's DC gain falls to 70.2 dB at ff, 85 C and 1.14 V, below the plan's 74 dB target, and the gain after trim, which that target protects, reads 0.19 % there against 0.3 %.
+
+Curves
+------
+
+``make plots`` draws every curve from the records of a sign-off run (here the CI run named above) with doc/plots.py, and the array picture with layout/plot.py.
+
+.. figure:: residue_tt.png
+
+   Residue against input over the 100-cycle ramp at tt, with the ideal 4 vin - D Vref (transistors, extracted array).
 
 .. figure:: ramp_tt.png
 
-   Residue and rebuilt input error over the 100-cycle ramp at tt (extracted array), from the stage bench of that run; ``make plots`` draws it from the run's record.
+   Residue and rebuilt input error over the same ramp (transistors, extracted array). The sawtooth in the error comes from a residue gain slightly below four at code 8.
 
-The sawtooth in the error comes from a residue gain slightly below four at trim code 8, which the ramp runs with.
+.. figure:: settle_tt.png
+
+   The full-scale step and the long hold at tt, with the settling error against the long hold on a log scale (transistors, extracted array).
+
+.. figure:: loop_tt.png
+
+   Gain and phase of the differential hold loop at tt, with the crossover and phase margin marked (transistors, extracted array).
+
+.. figure:: comparators.png
+
+   Each comparator's signed threshold error in each of the 20 mismatch samples at tt and at ss_cold (schematic).
+
+.. figure:: sampling_tt.png
+
+   Spectrum of the 64 sampled values of a sine near Nyquist at tt, with the third harmonic marked (transistors, extracted array).
+
+.. figure:: model_residue_tt.png
+
+   The model's residue against the transistors' over the tt ramp (model; transistors, extracted array).
+
+.. figure:: dem_spectra_tt.png
+
+   The model's output spectrum with DEM off and on for the first of the 40 drawn sets of unit errors (model).
 
 .. figure:: array_layout.png
 
-   The drawn capacitor array (layout/array.py), made by ``make plots``. The eight main units sit in one common-centroid row with the p side mirroring the n side, ringed by dummy units. Each side's bridge capacitor and fifteen trim units sit at the row's ends, and the switches are placed in the band above.
-
-The crossings of supply, temperature and passives that no sign-off corner reaches are given in the crossings document. The noise estimate and the remaining curves of the stage (residue transfer, settling, loop gain, comparator thresholds, sampled spectrum, model against transistors) are not drawn yet.
+   The drawn capacitor array (layout/array.py). The eight main units sit in one common-centroid row with the p side mirroring the n side, ringed by dummy units. Each side's bridge capacitor and fifteen trim units sit at the row's ends, and the switches are placed in the band above.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R9, of which R7 to R9 concern the model and are still open. The table gives each finding, its severity, the fix and what covers it now.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R9, of which R7 to R9 concern the model. The table gives each finding, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -105,14 +105,14 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The model's sub-ADC and the transistors can decide differently on a ramp sample within 2 mV of a threshold, which moves one residue by Vref.
      - serious
      - The model applies the element levels that the transistors applied in each cycle, and its own sub-ADC is checked in the model bench.
-     - Open: the real-number model is not built yet (model_agreement in signoff/pending).
+     - stage bench: model_error_pct at every corner, 0.026 (ff_cold) to 0.044 (ss_hot) % FS against 0.1 (row model_agreement). tests/test_model.py runs the model's own sub-ADC in Icarus against known thresholds.
    * - R8
      - A closed form from the element errors alone misses the model's third harmonic by 3.5 to 15 dB, because finite gain, the summing node and the trim add a DAC step error.
      - serious
      - The closed form uses the same static errors as the model, at a low input frequency, with element errors clear of a null.
-     - Open: the model bench is not built yet (model_spurs in signoff/pending).
+     - model bench at tt: 0.027 dB (row model_spurs). tests/test_model.py checks the closed form against the spectrum of a known staircase within 0.05 dB.
    * - R9
      - A comparator on the wrong ladder tap lives only in subadc.sp, so a model whose thresholds come from the ladder alone would not move.
      - serious
      - The model bench reads its thresholds from a block run of subadc as wired.
-     - Open: the fault and the model bench are not built yet (faults in signoff/pending).
+     - The fault subadc_wrong_tap (a comparator on the +-250 mV taps instead of +-150 mV) moves the model's third harmonic 28.2 dB off the closed form, and model_spurs fails.

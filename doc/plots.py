@@ -384,14 +384,15 @@ def plot_model_residue(records, target):
 def plot_dem_spectra(records, target):
     source = records / "model/tt/spectra.csv"
     table = read_csv(source, ["bin", "dem_off_db", "dem_on_db"])
-    fig, axis = figure(400)
-    axis.plot(table["bin"], table["dem_off_db"], linewidth=0.8, label="DEM off")
-    axis.plot(table["bin"], table["dem_on_db"], linewidth=0.8, label="DEM on")
-    axis.set_xlabel("bin")
-    axis.set_ylabel("level (dB)")
-    axis.set_title("Output spectrum with DEM off and on, tt (model)", fontsize=10)
-    axis.legend(fontsize=8)
-    axis.grid(True, linewidth=0.3)
+    fig, (top, bottom) = figure(500, rows=2)
+    # Below about -140 dB the model's record holds only rounding.
+    for axis, name, label in ((top, "dem_off_db", "DEM off"), (bottom, "dem_on_db", "DEM on")):
+        axis.plot(table["bin"], table[name], linewidth=0.6)
+        axis.set_ylim(-140, 5)
+        axis.set_ylabel(f"{label} (dBc)")
+        axis.grid(True, linewidth=0.3)
+    top.set_title("Output spectrum, first drawn set of unit errors, tt (model)", fontsize=10)
+    bottom.set_xlabel("bin of 2048 samples")
     save(fig, target, [source])
 
 
@@ -402,13 +403,8 @@ PLOTS = [
     ("loop_tt.png", plot_loop),
     ("comparators.png", plot_comparators),
     ("sampling_tt.png", plot_spectrum),
-]
-
-# The model's records do not exist until the model is built, so these are skipped while their
-# input is absent. A record that exists but is garbled still fails.
-MODEL_PLOTS = [
-    ("model_residue_tt.png", "stage/tt/model_cycles.csv", plot_model_residue),
-    ("dem_spectra_tt.png", "model/tt/spectra.csv", plot_dem_spectra),
+    ("model_residue_tt.png", plot_model_residue),
+    ("dem_spectra_tt.png", plot_dem_spectra),
 ]
 
 
@@ -419,15 +415,6 @@ def main(records, out):
     out.mkdir(parents=True, exist_ok=True)
     failures = []
     for name, draw in PLOTS:
-        try:
-            draw(records, out / name)
-            print(f"wrote {out / name}")
-        except PlotError as error:
-            failures.append(f"{name}: {error}")
-    for name, needed, draw in MODEL_PLOTS:
-        if not (records / needed).exists():
-            print(f"skipped {name}: {records / needed} does not exist yet")
-            continue
         try:
             draw(records, out / name)
             print(f"wrote {out / name}")

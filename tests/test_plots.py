@@ -178,15 +178,14 @@ def test_loop_plot_fails_when_the_log_disagrees_with_the_record(tmp_path):
         plots.plot_loop(tmp_path, tmp_path / "loop.png")
 
 
-def test_an_empty_records_folder_fails_and_names_every_record(tmp_path, capsys):
+def test_an_empty_records_folder_fails_and_names_every_record(tmp_path):
     (tmp_path / "records").mkdir()
     with pytest.raises(plots.PlotError) as failure:
         plots.main(tmp_path / "records", tmp_path / "out")
     message = str(failure.value)
-    for needed in ("ramp_cycles.csv", "settle/tt/run.sp", "loop.dat", "tt_sample_N", "sampling/tt/run.sp"):
+    for needed in ("ramp_cycles.csv", "settle/tt/run.sp", "loop.dat", "tt_sample_N", "sampling/tt/run.sp",
+                   "model_cycles.csv", "spectra.csv"):
         assert needed in message
-    printed = capsys.readouterr().out
-    assert "skipped model_residue_tt.png" in printed and "skipped dem_spectra_tt.png" in printed
     assert not list((tmp_path / "out").glob("*.png"))
 
 
@@ -203,9 +202,8 @@ def test_model_plots_are_drawn_once_their_records_exist(tmp_path):
     assert "spectra.csv" in Image.open(tmp_path / "dem.png").info["Description"]
 
 
-def test_a_garbled_model_record_fails_instead_of_being_skipped(tmp_path, capsys):
+def test_a_garbled_model_record_fails(tmp_path):
     (tmp_path / "model/tt").mkdir(parents=True)
     (tmp_path / "model/tt/spectra.csv").write_text("bin,dem_off_db\n1,-90\n")
     with pytest.raises(plots.PlotError, match="dem_spectra_tt.png"):
         plots.main(tmp_path, tmp_path / "out")
-    assert "skipped dem_spectra_tt.png" not in capsys.readouterr().out

@@ -11,7 +11,7 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The figures below come from `.ci/run` on a clean clone of the commit that bootstrapped the input gates and drew the array (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit 955cbfe (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents and the datasheet's plot script, which no row reads. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
@@ -26,11 +26,14 @@ Every analog block is a transistor schematic, except the capacitor array, which 
 | startup_time | 10 us | 1.07 us at ss_hot | schematic |
 | startup_current | 1 uA | 8.0 uA at ss_cold | schematic |
 | comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 24 mV | schematic |
+| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.044 % FS at ss_hot | model against transistors, extracted array |
+| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.027 dB | model |
 | scrambler_bench, scrambler_reset (one LFSR period) | 0 | 0, 0 | RTL, Icarus |
 | permutation_balance (one LFSR period) | 1 % | 0.113 % | RTL, Icarus |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns | 0.049 ns, 0.151 ns | routed scrambler, OpenROAD |
+| flow_route_violations | 0 | 0 | routed scrambler, OpenROAD |
 | settling_20msps (stretch) | 0.1 % FS | 0.028 % FS at ss_hot | transistors, extracted array |
-| model_agreement, model_spurs, dem_sfdr_gain | | not measured | the real-number model is not built yet |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | not measured | the scrambler's flow is not built yet |
+| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 2.21 dB, missed | model |
 
 The project adds rows of its own, from its design review and its crossings:
 
@@ -42,7 +45,9 @@ The project adds rows of its own, from its design review and its crossings:
 | phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 67.5 deg at 1.26 V | transistors, extracted array |
 | unit_error (signoff/array.toml: worst DAC unit charge against the feedback unit) | 0.1 % | 0.015 % at ff_hot | extracted array, tt, ss_cold and ff_hot |
 
-Open items are listed in `signoff/pending`, which CI prints. The crossings of supply, temperature and passives that no sign-off corner reaches are in `doc/crossings.rst`. The rebuilt-input error of the tt ramp is plotted in `doc/ramp_tt.png` and the drawn array in `doc/array_layout.png` (both made by `make plots`).
+Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). The stretch row dem_sfdr_gain is missed: after trim, up to half a trim step of DAC step error is common to every element, as large as the element mismatch at the kit's sigma, and DEM does not spread it. `signoff/pending`, which CI prints, is empty: both configurations ended in SIGNOFF PASS.
+
+The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate (211 uV rms at the input at tt, an estimate from .noise and kT/C) and the curves. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
 ## Use
 
@@ -54,11 +59,11 @@ Pass the project's own tests:
 
     make test
 
-`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `.ci/run` on a clean clone with an empty HOME took 366 CPU minutes and 55 minutes of wall time on eight cores of the machine that made the figures above. That machine ran an unchanged 14-cycle stage deck about 3.4 times slower than the one that made the previous full run, so the same CI is estimated at about 110 CPU minutes there; the bench times below are from the slower machine.
+`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of that commit with an empty HOME took 357 CPU minutes (user time) and 54 minutes of wall time on eight cores of the machine that made the figures above, more than twice the 150 CPU minutes that CI aims at. That machine ran an unchanged 14-cycle stage deck about 3.4 times slower than the one of earlier runs, where the same CI is estimated (from that one deck, not measured) at about 105 CPU minutes. The bench times below are from the slower machine.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice (with d_cosim), Icarus Verilog, Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`, or `pip install klayout`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` also needs matplotlib.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice (with d_cosim), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow on the design machines), Python 3 with pytest, NumPy and matplotlib, KLayout's Python module (`$PYTHON_EXE`, or `pip install klayout`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## How the stage works
 
@@ -66,20 +71,25 @@ During p1 the bottom plates of the four 200 fF units on each side track the inpu
 
 The OTA's first stage holds its own common mode through its loads, and the switched-capacitor CMFB drives half of the second stage's PMOS sources, so the output common-mode loop has a single inversion. During p1 the OTA outputs are shorted and its first-stage outputs are equalised, with their common mode reset to the level that the sense strings hold, so no cycle remembers the previous residue. At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current, so the sense caps start with their working charge and the output common mode is within 20 mV of 0.6 V well before the tenth cycle.
 
+The real-number model (model/) has the stage's pins and computes the held residue from the charge equation r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset, with slewing, single-pole settling and clipping, and its sampler follows the input through the gates' time constant. Its parameters come from block runs at the corner: the capacitances from the extracted array's netlist, A, Cp and the loop's time constant from an AC run of the hold loop, the track constant, aperture and offset from a run of the input gates, and the thresholds from subadc as wired. The datasheet lists them.
+
 ## Benches
 
 | Bench | Kind | Prints | Time of one run (one thread, `signoff sim` on the slower machine below) |
 |---|---|---|---|
-| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after ten warm-up cycles, logic in d_cosim, next-stage load | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv | about 36 min |
+| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after ten warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | about 29 min (ss_hot), of which the model's block runs and the model take about 1.5 |
 | window | deck with `benches/window_post.py`: 36 cycles, six inputs around each threshold | residue_peak_pct, cm_error_mv | about 17 min |
 | settle | deck with `benches/settle_post.py`: -FS to +FS step after 1 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | about 6 min at 10 MHz, 9 at 20 MHz |
-| trim | command `benches/stage/trim.py`: jumps at codes 8 and 7 in one run at 27 C and 1.2 V with DEM frozen, which gives the gain error and the step per code, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | about 11 min |
+| trim | command `benches/stage/trim.py` with the production procedure of trim/: jumps at codes 8 and 7 in one run at 27 C and 1.2 V with DEM frozen, which gives the gain error and the step per code, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
 | powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 4 min |
 | sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct, max_stress_v | about 2.7 min |
 | loop | deck: hold-phase AC loop gain, differential and common mode, with the array in its hold state | pm_deg, cm_pm_deg, dc_gain_db, ugf_mhz | 8 s |
 | startup | deck: supply ramp from 0 V with every node discharged | time_us, iref_ua | 3 s |
 | comparators | deck: ladder and six comparators, each threshold found in 30 cycles | threshold_error_mv | about 1 min |
 | logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | 8 s |
+| model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | about 5.5 min |
+| flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | about 4 min |
+| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate) | 3 s |
 | array_units (signoff/array.toml) | deck: AC charge of each unit through the extracted array's own switches | unit_error_pct, feedback_ff | 30 s for the whole configuration, DRC, LVS and extraction included |
 
 Every stage bench (stage, window, settle, trim, powerup) checks the output common mode at each residue it reads and fails when it is more than 20 mV from 0.6 V. Stepped inputs move 10 ns into their cycle, after the previous residue has been read. The bench's max_stress_v (largest gate-to-source or gate-to-drain voltage of the bootstrap and input devices) includes the spikes at the clock edges, which reach 0.1 to 0.2 V above VDD for a time step or two, and is printed, not judged.
@@ -93,10 +103,11 @@ The stage benches ramp the supply from 0 V with every node discharged, because t
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a file; subadc and stage are parents that the benches include |
-| benches/ | ngspice decks, the stage's command benches and the scrambler testbench |
+| benches/ | ngspice decks, the stage's and the model's command benches, the scrambler testbench and its flow |
 | rtl/ | synthesisable SystemVerilog: the scrambler and its d_cosim wrapper |
 | layout/ | the array layout script and its picture script |
-| model/, trim/ | real-number model and production trim (not built yet) |
+| model/ | real-number SystemVerilog model of the stage |
+| trim/ | production trim procedure, shared by `make trim` and the trim bench |
 | signoff/ | the locked rows, the stage's and the array's configurations and the open items |
 | tests/ | own tests, planted faults in tests/faults/, own inputs in tests/cases/ |
 | doc/ | datasheet, design review, design failures, crossings and their plots |
