@@ -225,3 +225,8 @@ Scrambler's threshold paths over 1 ns
 -------------------------------------
 
 The first routed scrambler took 1.90 ns from th to code and 1.15 to 1.46 ns from th to pos and neg at the kit's slow corner (1.08 V, 125 C) with 5 % derate, against 1 ns. The code was summed from the permuted drives, so an adder sat behind the rank multiplexers and loaded the drive nets. The rank of each element is now held one-hot in registers, so th reaches each drive through one AND-OR, and the code is summed from the threshold pairs, which every ordering covers once. The code goes to the back end at p2d and has no 1 ns bound of its own. The worst path, th[1] to pos[2], now takes 0.951 ns (flow bench, 0.049 ns of setup slack).
+
+Model sampler ran on after the input stopped
+--------------------------------------------
+
+In the CI run of commit 955cbfe the model's last ramp cycle stood 0.27 mV above the transistors', against at most 0.11 mV on every other cycle. The ramp's source stops at its last sample, and a value that no longer changes raises no event, so the sampler went on extrapolating the ramp for 1.4 ns and applied the aperture to a slope that was gone. An input that has not moved for longer than its last update interval is now taken as stopped at its last value. Replayed on that run's records, model_error_pct fell from 0.034 to 0.014 % FS at tt and from 0.044 to 0.021 % FS at ss_hot.

@@ -2,7 +2,9 @@
 `timescale 1ns / 1ps
 // While track is high the plate follows vin through the gate's level-dependent time constant,
 // tau(v) = tau0 + tau1 (v - vcm) + tau2 (v - vcm)^2, and it holds its value when track falls.
-// Between input events vin is taken as linear, for which the first-order response is exact.
+// Between input events vin is taken as linear, for which the first-order response is exact. An
+// input that has not moved for longer than its last update interval is taken as stopped at its
+// last value, because an unchanged value raises no event.
 // tau is evaluated within the span it was fitted over, and never below zero, because a fit to
 // lags near the simulator's resolution can dip under it at the ends. The sample is taken the
 // aperture ahead of the falling edge, where the top-plate switch stops conducting.
@@ -15,7 +17,7 @@ module geotrim_sampler (
   import geotrim_params::lookup;
 
   real tau0, tau1, tau2, span, aperture;
-  real plate, last_vin, slope;
+  real plate, last_vin, slope, spacing;
   logic started;
   realtime last_time;
 
@@ -29,6 +31,7 @@ module geotrim_sampler (
     plate = 0.0;
     last_vin = 0.0;
     slope = 0.0;
+    spacing = 0.0;
     last_time = 0;
     held = 0.0;
   end
@@ -55,7 +58,8 @@ module geotrim_sampler (
       plate = vin;
       started = 1;
     end else if (track && $realtime > last_time) begin
-      slope = (vin - last_vin) / ($realtime - last_time);
+      spacing = $realtime - last_time;
+      slope = (vin - last_vin) / spacing;
       plate = plate_after($realtime - last_time, slope);
     end else if (!track) begin
       slope = 0.0;
@@ -73,7 +77,10 @@ module geotrim_sampler (
   end
 
   always @(negedge track) begin
-    held = (($realtime > last_time) ? plate_after($realtime - last_time, slope) : plate) - slope * aperture;
+    real elapsed, ramp;
+    elapsed = $realtime - last_time;
+    ramp = (elapsed <= spacing) ? slope : 0.0;
+    held = ((elapsed > 0.0) ? plate_after(elapsed, ramp) : plate) - ramp * aperture;
   end
 
 endmodule

@@ -401,3 +401,22 @@ def test_trimmed_code_follows_the_feedback_unit():
     assert blocks.trimmed_code(larger) == pytest.approx(blocks.trimmed_code(values) - 4, abs=1)
     smaller = dict(values, c_feedback=values["c_feedback"] * 0.992)
     assert blocks.trimmed_code(smaller) == pytest.approx(blocks.trimmed_code(values) + 4, abs=1)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_model_sampler_lag_aperture_and_stop(tmp_path):
+    (tmp_path / "p.txt").write_text("track_tau0_ns 0.1\ntrack_tau1_ns_per_v 0\ntrack_tau2_ns_per_v2 0\n"
+                                    "track_span_v 0.2\naperture_ns 0.3\n")
+    target = tmp_path / "sampler.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "model" / "params.sv"),
+                    str(ROOT / "model" / "sampler.sv"), str(ROOT / "tests" / "cases" / "sampler_model_tb.sv")],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(target), f"+geotrim_params={tmp_path / 'p.txt'}"],
+                            capture_output=True, text=True, check=True)
+    (running, last), (stopped, final) = [tuple(map(float, line.split())) for line in result.stdout.splitlines()
+                                         if line[:1].isdigit()]
+    # on the ramp: the input at the edge (0.3 ns past the last update) less 10 mV/ns times tau
+    # plus the aperture
+    assert running == pytest.approx(last + 0.003 - 0.01 * 0.4, abs=1e-6)
+    # stopped 2 ns before the edge: the lag has died away and the aperture sees no slope
+    assert stopped == pytest.approx(final, abs=1e-6)
