@@ -5,7 +5,7 @@ Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
 
-Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 955cbfe, the run that CI repeats (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 5f7229a, the run that CI repeats (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
 
 Pins
 ----
@@ -293,10 +293,10 @@ Cp comes out near 1.7 pF at tt, far above the netlist's capacitance on the summi
      - ff_cold
      - Limit
    * - Model residue against the transistors, worst of 100 ramp cycles (% FS)
-     - 0.034
-     - 0.044
-     - 0.035
-     - 0.026
+     - 0.014
+     - 0.021
+     - 0.013
+     - 0.015
      - 0.1
 
 The stage bench runs the model on the transistors' input and with the element levels that the transistors applied in each cycle, so a sample that lies within a millivolt of a threshold cannot be decided differently by the two.

@@ -105,7 +105,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The model's sub-ADC and the transistors can decide differently on a ramp sample within 2 mV of a threshold, which moves one residue by Vref.
      - serious
      - The model applies the element levels that the transistors applied in each cycle, and its own sub-ADC is checked in the model bench.
-     - stage bench: model_error_pct at every corner, 0.026 (ff_cold) to 0.044 (ss_hot) % FS against 0.1 (row model_agreement). tests/test_model.py runs the model's own sub-ADC in Icarus against known thresholds.
+     - stage bench: model_error_pct at every corner, 0.013 (ss_cold) to 0.021 (ss_hot) % FS against 0.1 (row model_agreement). tests/test_model.py runs the model's own sub-ADC in Icarus against known thresholds.
    * - R8
      - A closed form from the element errors alone misses the model's third harmonic by 3.5 to 15 dB, because finite gain, the summing node and the trim add a DAC step error.
      - serious

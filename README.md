@@ -11,7 +11,7 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit 955cbfe (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents and the datasheet's plot script, which no row reads. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit 5f7229a (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents and the datasheet's plot script, which no row reads. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
@@ -26,7 +26,7 @@ Every analog block is a transistor schematic, except the capacitor array, which 
 | startup_time | 10 us | 1.07 us at ss_hot | schematic |
 | startup_current | 1 uA | 8.0 uA at ss_cold | schematic |
 | comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 24 mV | schematic |
-| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.044 % FS at ss_hot | model against transistors, extracted array |
+| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.021 % FS at ss_hot | model against transistors, extracted array |
 | model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.027 dB | model |
 | scrambler_bench, scrambler_reset (one LFSR period) | 0 | 0, 0 | RTL, Icarus |
 | permutation_balance (one LFSR period) | 1 % | 0.113 % | RTL, Icarus |
@@ -59,7 +59,7 @@ Pass the project's own tests:
 
     make test
 
-`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of that commit with an empty HOME took 357 CPU minutes (user time) and 54 minutes of wall time on eight cores of the machine that made the figures above, more than twice the 150 CPU minutes that CI aims at. That machine ran an unchanged 14-cycle stage deck about 3.4 times slower than the one of earlier runs, where the same CI is estimated (from that one deck, not measured) at about 105 CPU minutes. The bench times below are from the slower machine.
+`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of that commit with an empty HOME took 344 CPU minutes (342.5 user, 1.6 system) and 49 minutes of wall time on eight cores of the machine that made the figures above, more than twice the 150 CPU minutes that CI aims at. That machine ran an unchanged 14-cycle stage deck about 3.4 times slower than the one of earlier runs, where the same CI is estimated (from that one deck, not measured) at about 100 CPU minutes. The bench times below are from the slower machine.
 
 ## Tools
 
