@@ -257,7 +257,7 @@ About 85 % of the OTA's output noise power lies between 10 MHz and 1 GHz. The in
 Real-number model
 -----------------
 
-The model (model/) has the stage's pins, with real-valued analog ports, and reads like its equations. Each side's sampler follows the input through the gates' level-dependent time constant and takes its sample an aperture ahead of the falling clock. The sub-ADC compares the sampled input with six thresholds given as fractions of the ladder reference. In hold the MDAC drives
+The model (model/) has the stage's pins, with real-valued analog ports, and reads like its equations. Each side's sampler follows the input through the gates' level-dependent time constant and takes its sample an aperture ahead of the falling clock. The sub-ADC compares the input at the falling clock with six thresholds given as fractions of the ladder reference. In hold the MDAC drives
 
     r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset
 
@@ -301,7 +301,7 @@ Cp comes out near 1.7 pF at tt, far above the netlist's capacitance on the summi
 
 The stage bench runs the model on the transistors' input and with the element levels that the transistors applied in each cycle, so a sample that lies within a millivolt of a threshold cannot be decided differently by the two.
 
-The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.027 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap, the model's third harmonic rises to -46.2 dBc, 28.2 dB above the closed form (planted fault subadc_wrong_tap).
+The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.027 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.3 dBc from the closed form, 28.2 dB apart, and model_spurs fails as it must.
 
 Over 40 drawn sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), each trimmed as production would trim it, the median SFDR gains 2.21 dB with DEM on, against the 6 dB of the stretch row. After trim, up to half a step (0.1 %) of DAC step error is common to every element, as large as the element mismatch, and DEM spreads only the mismatch.
 
