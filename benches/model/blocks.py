@@ -14,10 +14,10 @@ import residue  # noqa: E402
 MODEL_SOURCES = [ROOT / "model" / name for name in ("params.sv", "sampler.sv", "subadc.sv", "mdac.sv", "stage.sv")]
 SCRAMBLER = ROOT / "rtl" / "dem_scrambler.sv"
 VCM = 0.6
-# sidewall capacitance of cap_cmim, per um of perimeter, when the kit's model card gives none
-CMIM_EDGE = "CJSW"
 # the bench's loop deck; the model's AC run is that deck swept from a lower frequency
 LOOP_DECK = ROOT / "benches" / "loop.sp"
+# trim code that the loop deck holds
+LOOP_DECK_CODE = 8
 
 
 class BlockError(RuntimeError):
@@ -49,7 +49,7 @@ def cmim_constants(header_text):
     model = re.search(r"(?i)\.model\s+cmim_core\s+C\s*\(([^)]*)\)", (library.parent / "capacitors_mod.lib").read_text())
     if not area or not model:
         raise BlockError(f"{library}: no cap_carea in {corner}, or no cmim_core model")
-    edge = re.search(rf"(?i){CMIM_EDGE}\s*=\s*([0-9.eE+-]+)", model.group(1))
+    edge = re.search(r"(?i)CJSW\s*=\s*([0-9.eE+-]+)", model.group(1))
     if not edge:
         raise BlockError("cmim_core gives no sidewall capacitance")
     if not re.fullmatch(r"[0-9.eE+-]+(\*[0-9.eE+-]+)*", area.group(1)):
@@ -123,7 +123,7 @@ def array_capacitances(netlist_text, header_text):
     result["c_feedback"] = plate("bfp", "bfn")
     for bit in range(4):
         sides = []
-        for own, other, bridge, far in (("p", "n", "bp", "bn"), ("n", "p", "bn", "bp")):
+        for own, other, bridge in (("p", "n", "bp"), ("n", "p", "bn")):
             node = f"tr{own}{bit}"
             through = between(f"x{own}", bridge) * between(bridge, node) / total(bridge)
             sides.append(through + between(f"x{own}", node) - between(f"x{other}", node))
@@ -147,7 +147,7 @@ def miller_capacitance(netlist_text, header_text):
 # --- OTA and hold loop ------------------------------------------------------------------
 
 AC_EXTRA = """
-* open-loop instances for the swing and the offset, second-stage sources at vcmref
+* open-loop instances for the swing, second-stage sources at vcmref
 Vswing_hi swing_hi vcmi dc 0.05
 Vswing_lo swing_lo vcmi dc -0.05
 Xswing vdd 0 swing_hi swing_lo swing_p swing_n vcmref vbp low high ota
@@ -228,8 +228,7 @@ def loop_parameters(text, capacitances, miller):
     lows = printed(text, "model_swing_low", 2)
     if not (gain > 1 and 0 < loop < gain and crossover > 0 and tail > 0):
         raise BlockError(f"gain {gain}, loop gain {loop}, crossover {crossover} Hz, tail {tail} A")
-    trim = capacitances["c_trim3"] - capacitances["c_trim0"] - capacitances["c_trim1"] - capacitances["c_trim2"]
-    feedback = capacitances["c_feedback"] + trim
+    feedback = feedback_capacitance(capacitances, LOOP_DECK_CODE)
     total = feedback + sum(capacitances[f"c_unit{e}"] for e in range(3))
     summing = feedback * gain / loop - total
     swing = min(min(highs) - VCM, VCM - max(lows))
@@ -402,7 +401,6 @@ def quadratic(points):
 THRESHOLD_START = -0.32
 THRESHOLD_STEP = 0.008
 THRESHOLD_CYCLES = 81
-NOMINAL_THRESHOLDS = [-5 / 8, -3 / 8, -1 / 8, 1 / 8, 3 / 8, 5 / 8]
 
 
 def subadc_deck(header, netlist, period_ns):
@@ -556,7 +554,7 @@ def stage_parameters(run, header, netlist, period_ns):
     table = residue.read_table(run.folder / "track.dat", TRACK_COLUMNS)
     tau = track_fit(table, run.vdd, period_ns)
     aperture, offset = aperture_and_offset(table, run.vdd, period_ns)
-    gain, _ = loaded_gains(values, 8)
+    gain, _ = loaded_gains(values, LOOP_DECK_CODE)
     values.update({"track_tau0_ns": tau[0], "track_tau1_ns_per_v": tau[1], "track_tau2_ns_per_v2": tau[2],
                    "track_span_v": TRACK_SPAN, "aperture_ns": aperture - tau[0], "offset_v": gain * offset})
     return values
@@ -572,10 +570,15 @@ def unit_area_um2(netlist_text):
     raise BlockError("no unit capacitor from xp to ep0 in the array")
 
 
+def feedback_capacitance(values, trim_code):
+    """The feedback unit with the bridged trim units, + for a set bit and - for a clear one."""
+    return values["c_feedback"] + sum((1 if trim_code >> bit & 1 else -1) * values[f"c_trim{bit}"]
+                                      for bit in range(4))
+
+
 def loaded_gains(values, trim_code):
     """Signal gain and each element's DAC gain for a trim code, from the model's parameters."""
-    feedback = values["c_feedback"] + sum((1 if trim_code >> bit & 1 else -1) * values[f"c_trim{bit}"]
-                                          for bit in range(4))
+    feedback = feedback_capacitance(values, trim_code)
     units = [values[f"c_unit{e}"] for e in range(3)]
     total = feedback + sum(units)
     loaded = feedback + (total + values["c_summing"]) / values["dc_gain"]
