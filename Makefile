@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check clean
+.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool clean
 
 all: rtl model layout
 
@@ -71,6 +71,13 @@ trim-check: rtl $(TRIM_ARRAY)
 	$(PYTHON) -m trim.cells $(TRIM_DIR)/check/array.spice $(TRIM_DIR)/check/known.spice
 	$(PYTHON) -m trim.check $(TRIM_DIR)/check/nominal.spice $(TRIM_DIR)/check/known.spice \
 		--change $(TRIM_CHANGE) --folder $(TRIM_DIR)/check
+
+# DEM on against off over 200 pooled draws of the model alone, outside CI, with the parameters
+# that a model bench run wrote into its record (model_params.txt)
+POOL_RECORD ?= build/signoff/geotrim/spec/model/tt
+POOL_DIR ?= build/model/pool
+dem-pool:
+	$(PYTHON) benches/model/pool.py $(POOL_RECORD) --draws 200 --folder $(POOL_DIR)
 
 $(TRIM_DIR)/array.spice: build/layout/array.gds
 	signoff extract $(CONFIG) array --out $(TRIM_DIR)/extract --to $(TRIM_DIR)

@@ -211,10 +211,10 @@ Ramp residue offset in the model
 
 On the tt and ss_hot ramps of the previous CI run the model's residue stood 0.16 and 0.27 mV above the transistors' over the whole ramp, while at the trim bench's settled inputs the two agreed within 0.1 mV. The transistors take their sample about 0.36 ns (tt) before p1e crosses half the supply, which on the ramp's 79 mV/us is an offset. The model's track run now drives a rising and a falling ramp and reads the aperture and the sampling offset from the floating top plates, and model_error_pct on the tt record went from 0.046 to 0.034 % FS.
 
-DEM gain in the model below the stretch row
--------------------------------------------
+Model's DEM draws held at one trim code
+---------------------------------------
 
-The first SFDR draws of the model bench held the trim at code 7 and gave a median gain of -0.06 dB for DEM, because a drawn feedback unit's error is a gain error that DEM cannot scramble. Each draw is now trimmed as production would trim it, which gives 2.21 dB, still under the 6 dB of the stretch row dem_sfdr_gain. After trim, up to half a step (0.1 %) of DAC step error is left on every element alike, as large as the element mismatch at the kit's sigma (about 0.06 % per element), and DEM only spreads the latter. A finer trim would be needed, and none was made.
+The first SFDR draws of the model bench held the trim at code 7, although a drawn feedback unit's error is a gain error that DEM cannot scramble. Each draw is now trimmed as production would trim it. The figures first given here (a median DEM gain of -0.06 dB at code 7 and 2.21 dB after trim) and the reading that the trim's half step left DEM nothing to spread came from runs in which the scrambler was never reset (see the section on it below), so they compared two frozen orders and are withdrawn. With the reset the same 40 draws give 6.27 dB at tt, and 200 pooled draws give 5.19 dB (DEM gain over pooled draws). The spur left with DEM on does come from the DAC step error that the trim leaves common to every element, up to half a step (0.1 %), which DEM does not spread.
 
 Noise above the plan's budget
 -----------------------------
@@ -230,3 +230,13 @@ Model sampler ran on after the input stopped
 --------------------------------------------
 
 In the CI run of commit 955cbfe the model's last ramp cycle stood 0.27 mV above the transistors', against at most 0.11 mV on every other cycle. The ramp's source stops at its last sample, and a value that no longer changes raises no event, so the sampler went on extrapolating the ramp for 1.4 ns and applied the aperture to a slope that was gone. An input that has not moved for longer than its last update interval is now taken as stopped at its last value. Replayed on that run's records, model_error_pct fell from 0.034 to 0.014 % FS at tt and from 0.044 to 0.021 % FS at ss_hot.
+
+Scrambler never reset in the model bench
+----------------------------------------
+
+The model bench declared ``rst_n`` low and released it 26 ns later, before the first rising edge of clk_logic. The asynchronous reset saw no falling edge and no clock edge came while it was low, so the LFSR state and the permutation stayed unknown and the rank table's default case applied the reversed order from the first clock edge on. Every run with DEM on therefore held one order, and dem_sfdr_gain (2.21 dB) compared two frozen orders. The bench now starts ``rst_n`` unknown, drives it low after 1 ns and holds it over the first rising edge of clk_logic, as the scrambler's own testbench does. It stops on an unknown state, permutation, rank or element drive in any cycle, and fails unless DEM on applies all six orders and frozen DEM the identity alone. ``tests/test_model.py`` runs a copy of the bench with the old reset, which must stop on the unknown state, and a copy of the scrambler that never applies one order, which must fail.
+
+Model sampler dropped the slope on a fine input grid
+----------------------------------------------------
+
+The model's sampler compared the time since the last input event with the last update interval exactly. Event times are whole picoseconds, but their differences as reals are not, so with an input update on the sampling edge one interval read 0.1000000000000227 ns against 0.0999999999999659 ns. The sampler then took the input as stopped and dropped both the slope and the aperture. The replay behind model_error_pct updates its input every 0.5 ns, which a binary real holds exactly, and never met the case. The intervals are now compared with a margin of half a picosecond. ``tests/test_model.py`` samples a 0.2 V, 4.84 MHz sine updated every 0.1 ns (tau 0.1 ns, aperture 0.3 ns), and every one of the 64 held values lies within 20 uV of the lagged sine, against 24 cycles off by up to 1.6 mV with the exact compare restored in a copy.

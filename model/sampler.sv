@@ -16,6 +16,8 @@ module geotrim_sampler (
 );
   import geotrim_params::lookup;
 
+  localparam real MARGIN_NS = 0.0005;
+
   real tau0, tau1, tau2, span, aperture;
   real plate, last_vin, slope, spacing;
   logic started;
@@ -76,10 +78,13 @@ module geotrim_sampler (
     last_time = $realtime;
   end
 
+  // Event times are whole picoseconds, but their differences as reals are not (0.1000000000000227
+  // against 0.0999999999999659 ns on a 0.1 ns grid), so the two intervals are compared with a
+  // margin of half a picosecond. An exact compare drops the slope when an update meets the edge.
   always @(negedge track) begin
     real elapsed, ramp;
     elapsed = $realtime - last_time;
-    ramp = (elapsed <= spacing) ? slope : 0.0;
+    ramp = (elapsed < spacing + MARGIN_NS) ? slope : 0.0;
     held = ((elapsed > 0.0) ? plate_after(elapsed, ramp) : plate) - ramp * aperture;
   end
 

@@ -1,5 +1,6 @@
 """Known answers for the stage model's parameter reads, comparison and spur arithmetic."""
 
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -420,3 +421,162 @@ def test_model_sampler_lag_aperture_and_stop(tmp_path):
     assert running == pytest.approx(last + 0.003 - 0.01 * 0.4, abs=1e-6)
     # stopped 2 ns before the edge: the lag has died away and the aperture sees no slope
     assert stopped == pytest.approx(final, abs=1e-6)
+
+
+# model runs with a planted bug, each applied to a copy
+
+def patched_copy(tmp_path, patch, source):
+    """source (relative to the project) copied under tmp_path with tests/faults/PATCH applied."""
+    target = tmp_path / "patched" / source
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / source, target)
+    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path / "patched"), "-i",
+                             str(ROOT / "tests" / "faults" / patch)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return target
+
+
+def grid_edges(tmp_path, sampler):
+    """(edge in ns, held) of the grid case with the given sampler source."""
+    (tmp_path / "p.txt").write_text("track_tau0_ns 0.1\ntrack_tau1_ns_per_v 0\ntrack_tau2_ns_per_v2 0\n"
+                                    "track_span_v 0.2\naperture_ns 0.3\n")
+    target = tmp_path / "grid.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "model" / "params.sv"), str(sampler),
+                    str(ROOT / "tests" / "cases" / "sampler_grid_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(target), f"+geotrim_params={tmp_path / 'p.txt'}"],
+                            capture_output=True, text=True, check=True)
+    edges = [tuple(map(float, line.split()[1:])) for line in result.stdout.splitlines() if line.startswith("edge")]
+    assert len(edges) == 64
+    return edges
+
+
+def lagged_sine_errors(edges, tau_ns=0.1, aperture_ns=0.3):
+    """Held less a 0.2 V, 4.84 MHz sine through a first-order lag, taken the aperture early."""
+    omega = 2 * math.pi * 4.84e-3
+    gain = 1 / math.hypot(1, omega * tau_ns)
+    return [held - 0.6 - 0.2 * gain * math.sin(omega * (edge - aperture_ns) - math.atan(omega * tau_ns))
+            for edge, held in edges]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_model_sampler_with_updates_on_the_clock_grid(tmp_path):
+    errors = lagged_sine_errors(grid_edges(tmp_path, ROOT / "model" / "sampler.sv"))
+    # the piecewise-linear input leaves under 10 uV; a dropped slope costs up to 1.6 mV
+    assert max(abs(error) for error in errors) < 20e-6
+    # the same record read against twice the aperture, or a late one, is far off
+    assert max(abs(error) for error in lagged_sine_errors(grid_edges(tmp_path, ROOT / "model" / "sampler.sv"),
+                                                          aperture_ns=0.6)) > 1e-3
+    assert max(abs(error) for error in lagged_sine_errors(grid_edges(tmp_path, ROOT / "model" / "sampler.sv"),
+                                                          aperture_ns=-0.3)) > 1e-3
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_exact_interval_compare_drops_the_slope_on_the_grid(tmp_path):
+    sampler = patched_copy(tmp_path, "sampler_exact_interval.patch", "model/sampler.sv")
+    errors = lagged_sine_errors(grid_edges(tmp_path, sampler))
+    assert sum(abs(error) > 0.2e-3 for error in errors) >= 10
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_values():
+    """A whole parameter set of the stage model with round numbers."""
+    values = dict(CAPACITANCES, c_summing=1.7e-12, dc_gain=5000.0, loop_tau_ns=3.0, slew_v_per_ns=0.4,
+                  clip_v=1.0, offset_v=0.0, track_tau0_ns=0.05, track_tau1_ns_per_v=0.0,
+                  track_tau2_ns_per_v2=0.0, track_span_v=0.2, aperture_ns=0.3)
+    values.update({f"threshold{k}": level / 0.4 for k, level in enumerate(THRESHOLDS)})
+    return values
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_model_bench_runs_with_its_reset(tmp_path):
+    bench = bench_module()
+    for freeze in (True, False):
+        rebuilt = bench.model_run(tmp_path, f"run{int(freeze)}", model_values(), 64, 3, freeze, 7)
+        assert len(rebuilt) == 64
+        assert max(rebuilt) == pytest.approx(0.39, abs=0.002)
+        assert min(rebuilt) == pytest.approx(-0.39, abs=0.002)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_model_bench_without_reset_fails(tmp_path):
+    bench = bench_module()
+    testbench = patched_copy(tmp_path, "spur_tb_no_reset.patch", "benches/model/spur_tb.sv")
+    for freeze in (True, False):
+        with pytest.raises(blocks.BlockError, match="unknown scrambler state"):
+            bench.model_run(tmp_path, f"run{int(freeze)}", model_values(), 64, 3, freeze, 7, testbench=testbench)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_model_bench_catches_a_missing_order(tmp_path, monkeypatch):
+    bench = bench_module()
+    monkeypatch.setattr(blocks, "SCRAMBLER", patched_copy(tmp_path, "dem_scrambler_order_missing.patch",
+                                                          "rtl/dem_scrambler.sv"))
+    with pytest.raises(blocks.BlockError, match=r"orders \[3\] never occurred"):
+        bench.model_run(tmp_path, "missing", model_values(), 64, 3, False, 7)
+
+
+def test_order_check():
+    check = bench_module().check_orders
+    check("on", {k: 10 + k for k in range(6)}, False)
+    check("off", {0: 64, 1: 0, 2: 0, 3: 0, 4: 0, 5: 0}, True)
+    with pytest.raises(blocks.BlockError, match=r"orders \[4\] never"):
+        check("on", {0: 12, 1: 9, 2: 11, 3: 20, 4: 0, 5: 12}, False)
+    with pytest.raises(blocks.BlockError, match=r"orders \[0\] never"):
+        check("on", {0: 0, 1: 9, 2: 11, 3: 20, 4: 12, 5: 12}, False)
+    # a frozen run that applied another order, and one whose lines are cut short
+    with pytest.raises(blocks.BlockError):
+        check("off", {0: 0, 1: 0, 2: 0, 3: 0, 4: 0, 5: 64}, True)
+    with pytest.raises(blocks.BlockError):
+        check("off", {0: 60, 1: 4, 2: 0, 3: 0, 4: 0, 5: 0}, True)
+    with pytest.raises(blocks.BlockError):
+        check("on", {k: 10 for k in range(5)}, False)
+
+
+# pooled draws
+
+def test_pool_reads_the_bench_parameters(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    import pool
+    blocks.write_parameters(tmp_path / "model_params.txt", dict(model_values(), unit_sigma=8.7e-4))
+    values = pool.read_parameters(tmp_path / "model_params.txt")
+    assert values["unit_sigma"] == pytest.approx(8.7e-4)
+    assert values["c_trim3"] == pytest.approx(1.6e-15)
+    with pytest.raises(blocks.BlockError):
+        pool.read_parameters(tmp_path / "none.txt")
+    (tmp_path / "model_params.txt").write_text("c_unit0 2e-13\nunit_sigma 8.7e-4 extra\n")
+    with pytest.raises(blocks.BlockError):
+        pool.read_parameters(tmp_path / "model_params.txt")
+    (tmp_path / "model_params.txt").write_text("c_unit0 2e-13\n")
+    with pytest.raises(blocks.BlockError):
+        pool.read_parameters(tmp_path / "model_params.txt")
+
+
+def test_draw_sets_follow_the_seed_and_sigma():
+    bench = bench_module()
+    values = model_values()
+    first = bench.draw_sets(values, 1e-3, 400)
+    assert bench.draw_sets(values, 1e-3, 40) == first[:40]
+    errors = [drawn["c_unit1"] / values["c_unit1"] - 1 for drawn in first]
+    spread = math.sqrt(sum(error * error for error in errors) / len(errors))
+    # p and n drawn apart and averaged: sigma over the square root of two
+    assert spread == pytest.approx(1e-3 / math.sqrt(2), rel=0.15)
+    assert all(drawn["c_trim0"] == values["c_trim0"] for drawn in first)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_pool_runs_and_writes_each_draw(tmp_path, capsys):
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    import pool
+    blocks.write_parameters(tmp_path / "model_params.txt", dict(model_values(), unit_sigma=8.7e-4))
+    pool.main([str(tmp_path), "--draws", "2", "--folder", str(tmp_path / "pool"), "--jobs", "1"])
+    rows = (tmp_path / "pool" / "gains.csv").read_text().splitlines()
+    assert rows[0] == "draw,code,sfdr_gain_db" and len(rows) == 3
+    assert "draws = 2" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        pool.main([str(tmp_path / "none"), "--draws", "2", "--folder", str(tmp_path / "pool")])

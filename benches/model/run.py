@@ -31,21 +31,66 @@ SEED = 20261222
 CMIM_SIGMA = 0.01
 
 
-def model_run(run, name, values, samples, signal_bin, freeze, trim_code=TRIM_CODE):
+def model_run(folder, name, values, samples, signal_bin, freeze, trim_code=TRIM_CODE, testbench=TESTBENCH):
     """Rebuilt input of each sample of the model with the scrambler."""
-    blocks.write_parameters(run.folder / f"{name}.txt", values)
-    output = blocks.icarus(run.folder, TESTBENCH, name,
+    blocks.write_parameters(Path(folder) / f"{name}.txt", values)
+    output = blocks.icarus(folder, testbench, name,
                            [f"+geotrim_params={name}.txt", f"+samples={samples}", f"+bin={signal_bin}",
                             f"+amplitude={AMPLITUDE}", f"+freeze={int(freeze)}", f"+trim={trim_code}"],
                            extra_sources=[blocks.SCRAMBLER])
     found = {}
+    orders = {}
     for line in output.splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0] == "sample":
-            found[int(fields[1])] = (int(fields[2]), float(fields[3]))
+        try:
+            if len(fields) == 4 and fields[0] == "sample":
+                found[int(fields[1])] = (int(fields[2]), float(fields[3]))
+            elif len(fields) == 3 and fields[0] == "order":
+                orders[int(fields[1])] = int(fields[2])
+        except ValueError as error:
+            raise blocks.BlockError(f"{name}: garbled line {line!r}") from error
     if sorted(found) != list(range(samples)):
         raise blocks.BlockError(f"{name}: {len(found)} of {samples} samples")
+    check_orders(name, orders, freeze)
     return spurs.rebuilt([found[k][0] for k in range(samples)], [found[k][1] for k in range(samples)])
+
+
+def check_orders(name, orders, freeze):
+    """Frozen DEM applies the identity order alone, and running DEM every one of the six."""
+    if sorted(orders) != list(range(6)):
+        raise blocks.BlockError(f"{name}: counts of {len(orders)} of the six orders")
+    seen = [order for order in range(6) if orders[order] > 0]
+    if freeze and seen != [0]:
+        raise blocks.BlockError(f"{name}: DEM frozen, but orders {seen} were applied")
+    if not freeze and len(seen) < 6:
+        missing = [order for order in range(6) if order not in seen]
+        raise blocks.BlockError(f"{name}: DEM on, but orders {missing} never occurred")
+
+
+def draw_sets(values, sigma, count, seed=SEED):
+    """Parameter sets with drawn unit errors, p and n units drawn apart."""
+    draws = random.Random(seed)
+    sets = []
+    for _ in range(count):
+        drawn = dict(values)
+        for name in ("c_unit0", "c_unit1", "c_unit2", "c_feedback"):
+            drawn[name] *= 1 + (draws.gauss(0, sigma) + draws.gauss(0, sigma)) / 2
+        sets.append(drawn)
+    return sets
+
+
+def sfdr_gain(folder, name, drawn, spectra=None):
+    """SFDR with DEM on less DEM off for one drawn set, trimmed as production would trim it,
+    because a feedback unit's error is a gain error."""
+    code = blocks.trimmed_code(drawn)
+    off = model_run(folder, f"{name}_off", drawn, DRAW_SAMPLES, DRAW_BIN, True, code)
+    on = model_run(folder, f"{name}_on", drawn, DRAW_SAMPLES, DRAW_BIN, False, code)
+    if spectra:
+        with open(spectra, "w") as out:
+            out.write("bin,dem_off_db,dem_on_db\n")
+            for k, (a, b) in enumerate(zip(spurs.spectrum_db(off), spurs.spectrum_db(on))):
+                out.write(f"{k},{a:.3f},{b:.3f}\n")
+    return spurs.sfdr_db(on, DRAW_BIN) - spurs.sfdr_db(off, DRAW_BIN)
 
 
 def main():
@@ -60,33 +105,23 @@ def main():
         fractions = blocks.thresholds(table, run.vdd, period)
         values.update({f"threshold{k}": fraction for k, fraction in enumerate(fractions)})
 
+        # the model bench's parameters, with the draws' sigma, for longer runs of the model alone
+        sigma = CMIM_SIGMA / blocks.unit_area_um2(Path(run.netlist).read_text()) ** 0.5
+        blocks.write_parameters(run.folder / "model_params.txt", dict(values, unit_sigma=sigma))
+
         # frozen DEM with given element errors, against the closed form
         given = dict(values)
         for element, error in enumerate(ELEMENT_ERRORS):
             given[f"c_unit{element}"] *= 1 + error
-        model_hd3 = spurs.harmonic_dbc(model_run(run, "spurs", given, SPUR_SAMPLES, SPUR_BIN, True), SPUR_BIN)
+        model_hd3 = spurs.harmonic_dbc(model_run(run.folder, "spurs", given, SPUR_SAMPLES, SPUR_BIN, True),
+                                       SPUR_BIN)
         gain, dac_gains = blocks.loaded_gains(given, TRIM_CODE)
         levels = [fraction * residue.VREF for fraction in fractions]
         closed_hd3 = spurs.closed_form_hd3_dbc(AMPLITUDE, gain, spurs.frozen_steps(levels, dac_gains))
 
-        # DEM on against off over drawn unit errors, p and n units drawn apart, each draw trimmed
-        # as production would trim it, because a feedback unit's error is a gain error
-        sigma = CMIM_SIGMA / blocks.unit_area_um2(Path(run.netlist).read_text()) ** 0.5
-        draws = random.Random(SEED)
-        gains = []
-        for draw in range(DRAWS):
-            drawn = dict(values)
-            for name in ("c_unit0", "c_unit1", "c_unit2", "c_feedback"):
-                drawn[name] *= 1 + (draws.gauss(0, sigma) + draws.gauss(0, sigma)) / 2
-            code = blocks.trimmed_code(drawn)
-            off = model_run(run, f"draw{draw}_off", drawn, DRAW_SAMPLES, DRAW_BIN, True, code)
-            on = model_run(run, f"draw{draw}_on", drawn, DRAW_SAMPLES, DRAW_BIN, False, code)
-            gains.append(spurs.sfdr_db(on, DRAW_BIN) - spurs.sfdr_db(off, DRAW_BIN))
-            if draw == 0:
-                with open(run.folder / "spectra.csv", "w") as out:
-                    out.write("bin,dem_off_db,dem_on_db\n")
-                    for k, (a, b) in enumerate(zip(spurs.spectrum_db(off), spurs.spectrum_db(on))):
-                        out.write(f"{k},{a:.3f},{b:.3f}\n")
+        # DEM on against off over drawn unit errors
+        gains = [sfdr_gain(run.folder, f"draw{draw}", drawn, run.folder / "spectra.csv" if draw == 0 else None)
+                 for draw, drawn in enumerate(draw_sets(values, sigma, DRAWS))]
     except (blocks.BlockError, spurs.SpurError, residue.RecordError) as error:
         sys.exit(f"model bench: {error}")
 

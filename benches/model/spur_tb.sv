@@ -11,7 +11,7 @@ module spur_tb;
   localparam real PI = 3.14159265358979;
 
   logic clk = 1'b1;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic freeze = 1'b0;
   logic [3:0] trim = 4'd0;
   real vinp = VCM, vinn = VCM;
@@ -34,6 +34,7 @@ module spur_tb;
 
   int samples, signal_bin, frozen, trim_code;
   real amplitude;
+  int order_count [6];
 
   // input, updated every 10 ns
   initial begin
@@ -48,18 +49,55 @@ module spur_tb;
     end
   end
 
+  // rst_n starts unknown and falls after 1 ns, because a level given in its declaration raises no
+  // event for the asynchronous reset. It stays low over the first rising edge of clk_logic.
   initial begin
-    #1;
+    #1 rst_n = 1'b0;
     freeze = frozen[0];
     trim = trim_code[3:0];
+    @(posedge clk_logic);
     #(PERIOD / 4) rst_n = 1'b1;
+  end
+
+  // ordering of the one-hot ranks, numbered as in the scrambler's rank table
+  function automatic int order_of(input logic [2:0] first, input logic [2:0] second, input logic [2:0] third);
+    logic [8:0] ranks;
+    ranks = {first, second, third};
+    case (ranks)
+      9'b001_010_100: return 0;
+      9'b001_100_010: return 1;
+      9'b010_001_100: return 2;
+      9'b010_100_001: return 3;
+      9'b100_001_010: return 4;
+      9'b100_010_001: return 5;
+      default: return -1;
+    endcase
+  endfunction
+
+  initial begin
+    int order;
     for (int cycle = 0; cycle < WARMUP + samples; cycle++) begin
       // sampling edge at the middle of the cycle, read at the end of hold
-      #(PERIOD / 2 - (cycle == 0 ? PERIOD / 4 + 1 : 0)) clk = 1'b0;
+      #(PERIOD / 2) clk = 1'b0;
       #(PERIOD / 2 - 1);
-      if (cycle >= WARMUP) $display("sample %0d %0d %.9f", cycle - WARMUP, $signed(code), outp - outn);
+
+      // scrambler state and drives
+      if ((^{logic_core.state, logic_core.perm, logic_core.rank[0], logic_core.rank[1], logic_core.rank[2],
+             pos, neg, code}) === 1'bx)
+        $fatal(1, "spur_tb: unknown scrambler state in cycle %0d: perm=%b pos=%b neg=%b code=%b",
+               cycle, logic_core.perm, pos, neg, code);
+      order = order_of(logic_core.rank[0], logic_core.rank[1], logic_core.rank[2]);
+      if (order < 0)
+        $fatal(1, "spur_tb: ranks %b %b %b in cycle %0d are no ordering", logic_core.rank[0],
+               logic_core.rank[1], logic_core.rank[2], cycle);
+
+      if (cycle >= WARMUP) begin
+        order_count[order]++;
+        $display("sample %0d %0d %.9f", cycle - WARMUP, $signed(code), outp - outn);
+      end
       #1 clk = 1'b1;
     end
+    for (int k = 0; k < 6; k++) $display("order %0d %0d", k, order_count[k]);
     $display("samples %0d", samples);
     $finish;
   end
