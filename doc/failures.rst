@@ -240,3 +240,18 @@ Model sampler dropped the slope on a fine input grid
 ----------------------------------------------------
 
 The model's sampler compared the time since the last input event with the last update interval exactly. Event times are whole picoseconds, but their differences as reals are not, so with an input update on the sampling edge one interval read 0.1000000000000227 ns against 0.0999999999999659 ns. The sampler then took the input as stopped and dropped both the slope and the aperture. The replay behind model_error_pct updates its input every 0.5 ns, which a binary real holds exactly, and never met the case. The intervals are now compared with a margin of half a picosecond. ``tests/test_model.py`` samples a 0.2 V, 4.84 MHz sine updated every 0.1 ns (tau 0.1 ns, aperture 0.3 ns), and every one of the 64 held values lies within 20 uV of the lagged sine, against 24 cycles off by up to 1.6 mV with the exact compare restored in a copy.
+
+Array unit bench compared different mismatch draws
+--------------------------------------------------
+
+The first array_units deck held four copies of the array, one for the feedback units and one for each DAC element. Without mismatch that is exact, but in a mismatch sample every copy draws its own cap_cmim errors, so each ratio would have set one copy's element against another copy's feedback unit. The deck now holds one copy and measures the four units in four AC runs, changing only the switch lines with ``alter`` in between. The draws stay the same across the runs (a fifth run of the feedback state read the first run's charge to ten digits), and the sampled spread came out at 0.051 %, where the kit's 0.087 % per unit predicts 0.050 %.
+
+Feedback plates left floating in the element runs
+-------------------------------------------------
+
+In the first one-copy deck the element runs also opened the feedback switches. With the feedback plates floating, the elements read 0.10 to 0.18 % low against the feedback units at tt, against at most 0.014 % with the plates held. The four copies had kept p2 on in every copy, and the deck now does too, so the outputs hold the feedback plates at DC in the element runs.
+
+Parallel layout builds removed each other's PCell modules
+---------------------------------------------------------
+
+With four planted layout faults, signoff builds four copies of the array at once. The kit's PCell library writes each preprocessed module into the system temp folder under a fixed name and deletes it after loading, so one build deleted another's file and stopped with FileNotFoundError. The layout script now points the temp folder at a private folder under build/ for the import. The first version of that fix kept the folder in ``tempfile.tempdir`` and removed it afterwards. Because the script is named array.py, the standard library's socket module, which the kit's import pulls in, loaded the script in place of the array module, and that second run reset ``tempfile.tempdir``. The kit then fell back to /tmp, and the outer script removed the whole of /tmp. The script now takes its own folder off the module search path before the kit is loaded and removes only the folder it created, held in a variable of its own. Under strace, a build deletes nothing outside that folder and its own output.

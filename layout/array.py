@@ -1,14 +1,33 @@
 #!/usr/bin/env python3
 # Capacitor array of circuits/array.sp, drawn from the SG13G2 PCells: $PYTHON_EXE layout/array.py OUT.gds
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
+HERE = os.path.dirname(os.path.abspath(__file__))
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+
+# This file's name hides the standard library's array module, which the kit's PCell code
+# needs through socket, so its folder comes off the search path before the kit is loaded.
+sys.path[:] = [entry for entry in sys.path if os.path.abspath(entry or os.curdir) != HERE]
 sys.path.append(os.path.join(KIT, "python"))
 sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+# The kit's PCell library writes each preprocessed module into the temp folder under a fixed
+# name and deletes it after the import, so two builds side by side (as the planted faults are
+# built) remove each other's file. The import gets a folder of its own under build/.
+PCELL_TEMP = os.path.join(os.path.dirname(HERE), "build")
+os.makedirs(PCELL_TEMP, exist_ok=True)
+PCELL_TEMP = tempfile.mkdtemp(prefix="pcells_", dir=PCELL_TEMP)
+tempfile.tempdir = PCELL_TEMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(PCELL_TEMP)
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
