@@ -64,7 +64,7 @@ trim: rtl $(TRIM_ARRAY)
 	$(PYTHON) -m trim.cells $(TRIM_ARRAY) $(TRIM_DIR)/cells.spice
 	$(PYTHON) -m trim $(TRIM_DIR)/cells.spice --folder $(TRIM_DIR)/run
 
-# two trim runs side by side, about ten minutes each, so outside CI
+# the trim of both netlists side by side, a few minutes each, so outside CI
 trim-check: rtl $(TRIM_ARRAY)
 	$(PYTHON) tests/cases/array_gain_error.py $(TRIM_ARRAY) $(TRIM_DIR)/check/array.spice --change $(TRIM_CHANGE)
 	$(PYTHON) -m trim.cells $(TRIM_ARRAY) $(TRIM_DIR)/check/nominal.spice

@@ -255,3 +255,13 @@ Parallel layout builds removed each other's PCell modules
 ---------------------------------------------------------
 
 With four planted layout faults, signoff builds four copies of the array at once. The kit's PCell library writes each preprocessed module into the system temp folder under a fixed name and deletes it after loading, so one build deleted another's file and stopped with FileNotFoundError. The layout script now points the temp folder at a private folder under build/ for the import. The first version of that fix kept the folder in ``tempfile.tempdir`` and removed it afterwards. Because the script is named array.py, the standard library's socket module, which the kit's import pulls in, loaded the script in place of the array module, and that second run reset ``tempfile.tempdir``. The kit then fell back to /tmp, and the outer script removed the whole of /tmp. The script now takes its own folder off the module search path before the kit is loaded and removes only the folder it created, held in a variable of its own. Under strace, a build deletes nothing outside that folder and its own output.
+
+Trim code extrapolated from codes 8 and 7
+-----------------------------------------
+
+The trim took its code from the errors at codes 8 and 7 by extrapolation, and the known-error check took its expected code from the same extrapolation and passed a code one off. The step from 8 to 7 is the binary trim's worst transition, where every bit changes, so it stands for the other steps only as well as the four bit weights match. On the extracted array with both feedback units 1 % smaller (tt, 27 C, 1.2 V) the first trim read (design review of the finished stage, R15) +0.739 % at code 8, +0.090 % at 11 and -0.119 % at 12, and picked 12. The search now reads codes 8, 7 and 6 in its first run, and then the predicted code and its neighbour towards zero, until two adjacent codes straddle zero, and keeps the one with the smaller error. ``make trim-check`` reads the chosen code and both its neighbours again in a run of their own, and the chosen code must be the best of them. In its run (extracted array, chgtol=1e-13) the changed array read +0.740 % at code 8 and +0.950 % at 7, which extrapolates to code 12. The search went on to read +0.092 % at 11 and -0.118 % at 12 and picked 11, and the check read +0.309, +0.092 and -0.118 % at codes 10, 11 and 12.
+
+Trim read from one cycle per input
+----------------------------------
+
+The search read every input once. With the stage's noise estimate (211 uV rms at the input, 845 uV in each residue) one gain reading spreads by 0.30 %, more than the 0.2 % step. The design review of the finished stage (R14) puts the parts that read a step at or below zero, and stop, at 31 %, and those that land two or more codes off at 11 %. The netlist runs never showed it, because ngspice's devices are silent in transient. The search now holds each input for N cycles and averages the residues. N follows from the noise estimate and the smallest step of the row trim_step, so that the difference of two readings spreads by a quarter step at most, and it is 104 at the worst estimate (229 uV). With seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with one cycle 153 of the 200 searches stop. The netlist runs keep one cycle per input and print it.

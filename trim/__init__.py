@@ -1,1 +1,1 @@
-"""Production trim of the interstage gain: search at two codes, choose, check."""
+"""Production trim of the interstage gain: search until two adjacent codes straddle zero, then check."""

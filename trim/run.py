@@ -10,20 +10,22 @@ from trim.cells import leaf_schematics
 from trim.folder import Folder, SetupError
 
 
-def figures(found, after, common_mode):
-    """What a trim run reports, in print order."""
-    start = procedure.START_CODE
+def figures(found, checked, common_mode, cycles=procedure.SIMULATOR_CYCLES):
+    """What a trim run reports, in print order; the per-code errors last."""
     return {
-        "start_code": start,
+        "cycles_per_input": cycles,
+        "production_cycles_per_input": procedure.cycles_per_input(),
+        "start_code": procedure.START_CODE,
         "error_before_pct": round(found.error_pct, 4),
         "signal_gain": round(found.gain, 5),
         "second_error_pct": round(found.second_pct, 4),
         "step_pct": round(found.step_pct, 4),
+        "search_runs": found.runs,
         "code": found.code,
-        "predicted_after_pct": round(procedure.predicted_after_pct(found.error_pct, start, found.step_pct,
-                                                                   found.code), 4),
-        "error_after_pct": round(after, 4),
+        "error_after_pct": round(checked[found.code], 4),
         "cm_error_mv": round(max(found.cm_error_mv, common_mode), 2),
+        "search_errors_pct": {code: round(found.errors[code], 4) for code in sorted(found.errors)},
+        "check_errors_pct": {code: round(checked[code], 4) for code in sorted(checked)},
     }
 
 
@@ -45,13 +47,24 @@ def main(argv=None):
     except (SetupError, ValueError) as error:
         sys.exit(f"trim: {error}")
 
-    found = procedure.search(run)
-    after, common_mode = procedure.gain_error(run, "check", found.code, procedure.SEARCH_VDD)
+    # The check reads the chosen code and both its neighbours again in a run of their own.
+    try:
+        found = procedure.search(run)
+        codes = procedure.neighbours(found.code)
+        values, common_mode = procedure.measure(run, "check", codes, procedure.SEARCH_VDD, None)
+    except procedure.TrimError as error:
+        sys.exit(f"trim: {error}")
+    checked = {code: error for code, (error, _) in zip(codes, values)}
 
-    values = figures(found, after, common_mode)
+    values = figures(found, checked, common_mode)
     for name, value in values.items():
-        print(f"{name} = {value}")
+        if isinstance(value, dict):
+            for code, error in value.items():
+                print(f"{name.removesuffix('s_pct')}_code{code}_pct = {error}")
+        else:
+            print(f"{name} = {value}")
     result.write_text(json.dumps({"netlist": str(run.netlist), **values}, indent=1) + "\n")
+    after = checked[found.code]
     if abs(after) > procedure.AFTER_LIMIT_PCT:
         sys.exit(f"trim: {after:+.4f} % after trim at code {found.code}, over {procedure.AFTER_LIMIT_PCT} %")
 
