@@ -5,8 +5,6 @@
 .param signal_bin=31
 .param warm=4
 .param fin={signal_bin/(samples*per)}
-.csparam per={1u/fs_mhz}
-.csparam warm={warm}
 
 .include $ROOT/circuits/clockgen.sp
 .include $ROOT/circuits/bootstrap.sp
@@ -59,56 +57,11 @@ Cw_xn xn 0 10f
 * 100 ps step, which took five times as long.
 .options method=trap reltol=1e-3
 .tran 1n {(warm+samples+0.2)*per} uic
-.save v(xp) v(xn) v(p1) v(p1b) v(p1e) v(p2) v(vdd) v(vinp) v(vinn) v(bootp) v(bootn)
-+ v(xbootp.top) v(xbootp.bot) v(xbootp.ctl) v(xbootp.mid) v(xbootp.low)
-+ v(xbootn.top) v(xbootn.bot) v(xbootn.ctl) v(xbootn.mid) v(xbootn.low)
-+ v(xarray.ep0) v(xarray.ep1) v(xarray.ep2) v(xarray.bfp)
-+ v(xarray.en0) v(xarray.en1) v(xarray.en2) v(xarray.bfn)
+.save v(xp) v(xn) v(p1e) v(p2) v(vinp) v(vinn) v(bootp) v(bootn)
 
 .control
 set num_threads=1
 run
-
-* largest gate-to-source or gate-to-drain voltage of any bootstrap device or input NMOS,
-* and apart from it the largest drain-to-source voltage, both over the sampled cycles
-* The warm-up is left out, because the supply ramps up there from discharged nodes.
-let sampled = time ge warm*per
-let stress = 0 * v(vdd)
-let drain_source = 0 * v(vdd)
-let node_vss = 0 * v(vdd)
-let node_vdd = v(vdd)
-let node_p1 = v(p1)
-let node_p1b = v(p1b)
-foreach side p n
-  let node_g = v(boot{$side})
-  let node_in = v(vin{$side})
-  let node_top = v(xboot{$side}.top)
-  let node_bot = v(xboot{$side}.bot)
-  let node_ctl = v(xboot{$side}.ctl)
-  let node_mid = v(xboot{$side}.mid)
-  let node_low = v(xboot{$side}.low)
-  let node_e0 = v(xarray.e{$side}0)
-  let node_e1 = v(xarray.e{$side}1)
-  let node_e2 = v(xarray.e{$side}2)
-  let node_e3 = v(xarray.bf{$side})
-  foreach difference node_g-node_top node_g-node_vdd node_low-node_bot node_low-node_vss node_ctl-node_g
-+ node_ctl-node_top node_p1-node_ctl node_p1-node_bot node_g-node_ctl node_g-node_bot node_g-node_in
-+ node_vdd-node_g node_vdd-node_mid node_p1b-node_mid node_mid-node_low node_mid-node_vdd node_mid-node_vss
-+ node_g-node_e0 node_g-node_e1 node_g-node_e2 node_g-node_e3
-    let across = sampled * abs($difference)
-    let stress = 0.5 * (stress + across + abs(stress - across))
-  end
-  foreach difference node_top-node_vdd node_bot-node_vss node_g-node_top node_ctl-node_vdd node_ctl-node_bot
-+ node_bot-node_in node_g-node_mid node_mid-node_vss node_low-node_vdd node_low-node_vss
-+ node_in-node_e0 node_in-node_e1 node_in-node_e2 node_in-node_e3
-    let across = sampled * abs($difference)
-    let drain_source = 0.5 * (drain_source + across + abs(drain_source - across))
-  end
-end
-let max_stress_v = vecmax(stress)
-let max_vds_v = vecmax(drain_source)
-print max_stress_v
-print max_vds_v
 
 set wr_singlescale
 set wr_vecnames

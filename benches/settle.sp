@@ -6,8 +6,8 @@
 .include $ROOT/circuits/stage.sp
 .include $ROOT/benches/stage/fixture.sp
 
-* warm-up of 1 us whatever the clock rate
-.param warm={floor(1u/per)}
+* warm-up of 0.6 us whatever the clock rate; the output common mode is within 20 mV by 0.5 us
+.param warm={floor(0.6u/per)}
 
 * clock: the second source cancels the clock pulses of cycles warm+3 and warm+4 edge for edge and
 * then rises when pulse warm+4 falls, so cycle warm+2 holds for two periods, four times its

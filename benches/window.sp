@@ -2,6 +2,8 @@
 .param fs_mhz=10
 .param per={1u/fs_mhz}
 .csparam per={1u/fs_mhz}
+* The output common mode is within 20 mV of 0.6 V by 0.5 us at every corner.
+.param warm=6
 
 .include $ROOT/circuits/subadc.sp
 .include $ROOT/circuits/stage.sp
@@ -11,33 +13,33 @@ Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5*per-100p} {per})
 
 * Each input moves 10 ns into its cycle, after the previous residue is read, so that its edge
 * does not couple into that residue at its read instant.
-* ten warm-up cycles, then one input a cycle: threshold -60, -36, -12, +12, +36, +60 mV
+* six warm-up cycles, then one input a cycle: threshold -60, -36, -12, +12, +36, +60 mV
 Vinp vinp_src 0 pwl(0 0.445
-+ {10*per+10n} 0.445 {10*per+11n} 0.445 {11*per+10n} 0.445 {11*per+11n} 0.457 {12*per+10n} 0.457 {12*per+11n} 0.469
-+ {13*per+10n} 0.469 {13*per+11n} 0.481 {14*per+10n} 0.481 {14*per+11n} 0.493 {15*per+10n} 0.493 {15*per+11n} 0.505
-+ {16*per+10n} 0.505 {16*per+11n} 0.495 {17*per+10n} 0.495 {17*per+11n} 0.507 {18*per+10n} 0.507 {18*per+11n} 0.519
-+ {19*per+10n} 0.519 {19*per+11n} 0.531 {20*per+10n} 0.531 {20*per+11n} 0.543 {21*per+10n} 0.543 {21*per+11n} 0.555
-+ {22*per+10n} 0.555 {22*per+11n} 0.545 {23*per+10n} 0.545 {23*per+11n} 0.557 {24*per+10n} 0.557 {24*per+11n} 0.569
-+ {25*per+10n} 0.569 {25*per+11n} 0.581 {26*per+10n} 0.581 {26*per+11n} 0.593 {27*per+10n} 0.593 {27*per+11n} 0.605
-+ {28*per+10n} 0.605 {28*per+11n} 0.595 {29*per+10n} 0.595 {29*per+11n} 0.607 {30*per+10n} 0.607 {30*per+11n} 0.619
-+ {31*per+10n} 0.619 {31*per+11n} 0.631 {32*per+10n} 0.631 {32*per+11n} 0.643 {33*per+10n} 0.643 {33*per+11n} 0.655
-+ {34*per+10n} 0.655 {34*per+11n} 0.645 {35*per+10n} 0.645 {35*per+11n} 0.657 {36*per+10n} 0.657 {36*per+11n} 0.669
-+ {37*per+10n} 0.669 {37*per+11n} 0.681 {38*per+10n} 0.681 {38*per+11n} 0.693 {39*per+10n} 0.693 {39*per+11n} 0.705
-+ {40*per+10n} 0.705 {40*per+11n} 0.695 {41*per+10n} 0.695 {41*per+11n} 0.707 {42*per+10n} 0.707 {42*per+11n} 0.719
-+ {43*per+10n} 0.719 {43*per+11n} 0.731 {44*per+10n} 0.731 {44*per+11n} 0.743 {45*per+10n} 0.743 {45*per+11n} 0.755)
++ {warm*per+10n} 0.445 {warm*per+11n} 0.445 {(warm+1)*per+10n} 0.445 {(warm+1)*per+11n} 0.457 {(warm+2)*per+10n} 0.457 {(warm+2)*per+11n} 0.469
++ {(warm+3)*per+10n} 0.469 {(warm+3)*per+11n} 0.481 {(warm+4)*per+10n} 0.481 {(warm+4)*per+11n} 0.493 {(warm+5)*per+10n} 0.493 {(warm+5)*per+11n} 0.505
++ {(warm+6)*per+10n} 0.505 {(warm+6)*per+11n} 0.495 {(warm+7)*per+10n} 0.495 {(warm+7)*per+11n} 0.507 {(warm+8)*per+10n} 0.507 {(warm+8)*per+11n} 0.519
++ {(warm+9)*per+10n} 0.519 {(warm+9)*per+11n} 0.531 {(warm+10)*per+10n} 0.531 {(warm+10)*per+11n} 0.543 {(warm+11)*per+10n} 0.543 {(warm+11)*per+11n} 0.555
++ {(warm+12)*per+10n} 0.555 {(warm+12)*per+11n} 0.545 {(warm+13)*per+10n} 0.545 {(warm+13)*per+11n} 0.557 {(warm+14)*per+10n} 0.557 {(warm+14)*per+11n} 0.569
++ {(warm+15)*per+10n} 0.569 {(warm+15)*per+11n} 0.581 {(warm+16)*per+10n} 0.581 {(warm+16)*per+11n} 0.593 {(warm+17)*per+10n} 0.593 {(warm+17)*per+11n} 0.605
++ {(warm+18)*per+10n} 0.605 {(warm+18)*per+11n} 0.595 {(warm+19)*per+10n} 0.595 {(warm+19)*per+11n} 0.607 {(warm+20)*per+10n} 0.607 {(warm+20)*per+11n} 0.619
++ {(warm+21)*per+10n} 0.619 {(warm+21)*per+11n} 0.631 {(warm+22)*per+10n} 0.631 {(warm+22)*per+11n} 0.643 {(warm+23)*per+10n} 0.643 {(warm+23)*per+11n} 0.655
++ {(warm+24)*per+10n} 0.655 {(warm+24)*per+11n} 0.645 {(warm+25)*per+10n} 0.645 {(warm+25)*per+11n} 0.657 {(warm+26)*per+10n} 0.657 {(warm+26)*per+11n} 0.669
++ {(warm+27)*per+10n} 0.669 {(warm+27)*per+11n} 0.681 {(warm+28)*per+10n} 0.681 {(warm+28)*per+11n} 0.693 {(warm+29)*per+10n} 0.693 {(warm+29)*per+11n} 0.705
++ {(warm+30)*per+10n} 0.705 {(warm+30)*per+11n} 0.695 {(warm+31)*per+10n} 0.695 {(warm+31)*per+11n} 0.707 {(warm+32)*per+10n} 0.707 {(warm+32)*per+11n} 0.719
++ {(warm+33)*per+10n} 0.719 {(warm+33)*per+11n} 0.731 {(warm+34)*per+10n} 0.731 {(warm+34)*per+11n} 0.743 {(warm+35)*per+10n} 0.743 {(warm+35)*per+11n} 0.755)
 Vinn vinn_src 0 pwl(0 0.755
-+ {10*per+10n} 0.755 {10*per+11n} 0.755 {11*per+10n} 0.755 {11*per+11n} 0.743 {12*per+10n} 0.743 {12*per+11n} 0.731
-+ {13*per+10n} 0.731 {13*per+11n} 0.719 {14*per+10n} 0.719 {14*per+11n} 0.707 {15*per+10n} 0.707 {15*per+11n} 0.695
-+ {16*per+10n} 0.695 {16*per+11n} 0.705 {17*per+10n} 0.705 {17*per+11n} 0.693 {18*per+10n} 0.693 {18*per+11n} 0.681
-+ {19*per+10n} 0.681 {19*per+11n} 0.669 {20*per+10n} 0.669 {20*per+11n} 0.657 {21*per+10n} 0.657 {21*per+11n} 0.645
-+ {22*per+10n} 0.645 {22*per+11n} 0.655 {23*per+10n} 0.655 {23*per+11n} 0.643 {24*per+10n} 0.643 {24*per+11n} 0.631
-+ {25*per+10n} 0.631 {25*per+11n} 0.619 {26*per+10n} 0.619 {26*per+11n} 0.607 {27*per+10n} 0.607 {27*per+11n} 0.595
-+ {28*per+10n} 0.595 {28*per+11n} 0.605 {29*per+10n} 0.605 {29*per+11n} 0.593 {30*per+10n} 0.593 {30*per+11n} 0.581
-+ {31*per+10n} 0.581 {31*per+11n} 0.569 {32*per+10n} 0.569 {32*per+11n} 0.557 {33*per+10n} 0.557 {33*per+11n} 0.545
-+ {34*per+10n} 0.545 {34*per+11n} 0.555 {35*per+10n} 0.555 {35*per+11n} 0.543 {36*per+10n} 0.543 {36*per+11n} 0.531
-+ {37*per+10n} 0.531 {37*per+11n} 0.519 {38*per+10n} 0.519 {38*per+11n} 0.507 {39*per+10n} 0.507 {39*per+11n} 0.495
-+ {40*per+10n} 0.495 {40*per+11n} 0.505 {41*per+10n} 0.505 {41*per+11n} 0.493 {42*per+10n} 0.493 {42*per+11n} 0.481
-+ {43*per+10n} 0.481 {43*per+11n} 0.469 {44*per+10n} 0.469 {44*per+11n} 0.457 {45*per+10n} 0.457 {45*per+11n} 0.445)
++ {warm*per+10n} 0.755 {warm*per+11n} 0.755 {(warm+1)*per+10n} 0.755 {(warm+1)*per+11n} 0.743 {(warm+2)*per+10n} 0.743 {(warm+2)*per+11n} 0.731
++ {(warm+3)*per+10n} 0.731 {(warm+3)*per+11n} 0.719 {(warm+4)*per+10n} 0.719 {(warm+4)*per+11n} 0.707 {(warm+5)*per+10n} 0.707 {(warm+5)*per+11n} 0.695
++ {(warm+6)*per+10n} 0.695 {(warm+6)*per+11n} 0.705 {(warm+7)*per+10n} 0.705 {(warm+7)*per+11n} 0.693 {(warm+8)*per+10n} 0.693 {(warm+8)*per+11n} 0.681
++ {(warm+9)*per+10n} 0.681 {(warm+9)*per+11n} 0.669 {(warm+10)*per+10n} 0.669 {(warm+10)*per+11n} 0.657 {(warm+11)*per+10n} 0.657 {(warm+11)*per+11n} 0.645
++ {(warm+12)*per+10n} 0.645 {(warm+12)*per+11n} 0.655 {(warm+13)*per+10n} 0.655 {(warm+13)*per+11n} 0.643 {(warm+14)*per+10n} 0.643 {(warm+14)*per+11n} 0.631
++ {(warm+15)*per+10n} 0.631 {(warm+15)*per+11n} 0.619 {(warm+16)*per+10n} 0.619 {(warm+16)*per+11n} 0.607 {(warm+17)*per+10n} 0.607 {(warm+17)*per+11n} 0.595
++ {(warm+18)*per+10n} 0.595 {(warm+18)*per+11n} 0.605 {(warm+19)*per+10n} 0.605 {(warm+19)*per+11n} 0.593 {(warm+20)*per+10n} 0.593 {(warm+20)*per+11n} 0.581
++ {(warm+21)*per+10n} 0.581 {(warm+21)*per+11n} 0.569 {(warm+22)*per+10n} 0.569 {(warm+22)*per+11n} 0.557 {(warm+23)*per+10n} 0.557 {(warm+23)*per+11n} 0.545
++ {(warm+24)*per+10n} 0.545 {(warm+24)*per+11n} 0.555 {(warm+25)*per+10n} 0.555 {(warm+25)*per+11n} 0.543 {(warm+26)*per+10n} 0.543 {(warm+26)*per+11n} 0.531
++ {(warm+27)*per+10n} 0.531 {(warm+27)*per+11n} 0.519 {(warm+28)*per+10n} 0.519 {(warm+28)*per+11n} 0.507 {(warm+29)*per+10n} 0.507 {(warm+29)*per+11n} 0.495
++ {(warm+30)*per+10n} 0.495 {(warm+30)*per+11n} 0.505 {(warm+31)*per+10n} 0.505 {(warm+31)*per+11n} 0.493 {(warm+32)*per+10n} 0.493 {(warm+32)*per+11n} 0.481
++ {(warm+33)*per+10n} 0.481 {(warm+33)*per+11n} 0.469 {(warm+34)*per+10n} 0.469 {(warm+34)*per+11n} 0.457 {(warm+35)*per+10n} 0.457 {(warm+35)*per+11n} 0.445)
 
 * logic held in reset for two cycles, DEM running, trim at mid code
 Vrst rst_src 0 pwl(0 0 {2*per+20n} 0 {2*per+20.1n} {vdd})
@@ -47,8 +49,8 @@ Vtrim1 trim1_src 0 0
 Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
-.options method=trap reltol=1e-3
-.tran 1n {46*per+5n} uic
+.options method=trap reltol=1e-3 chgtol=5e-14
+.tran 1n {(warm+36)*per+5n} uic
 .save v(vinp_src) v(vinn_src) v(outp) v(outn) v(xstage.p1e) v(xstage.p2e) v(code0) v(code1) v(code2)
 + v(pos0) v(pos1) v(pos2) v(neg0) v(neg1) v(neg2)
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "stage"))
 import common  # noqa: E402
 from common import residue  # noqa: E402
 
-WARMUP = 10
+WARMUP = 6
 POINTS = 36
 
 

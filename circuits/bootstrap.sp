@@ -28,19 +28,26 @@ XMTG gate ctl top top sg13_lv_pmos w=1u l=0.13u
 
 * control of the top plate switch
 * When p1 rises, ctl is pulled down to the bottom plate, still at vss, and then the boosted gate
-* line holds it on the bottom plate at vin, so the PMOS never sees more than VDD from gate to
-* source. The pull-down is long and narrow, so the gate line rises over about 0.5 ns and the
-* bottom switch keeps up with the charge that the top plate gives away.
+* line holds it on the bottom plate at vin. The pull-down is long and narrow, so the gate line
+* rises over about 0.5 ns and the bottom switch keeps up with the charge that the top plate gives
+* away.
 XMCH ctl p1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 XMCS ctl p1 bot vss sg13_lv_nmos w=0.15u l=1u
 XMCL ctl gate bot vss sg13_lv_nmos w=0.5u l=0.13u
+* As the gate line jumps at the edges of p1, ctl follows it through the gate capacitance of
+* XMTG and XMCL and overshoots; 10 fF to vss holds the spike from ctl to the gate line under
+* 1.35 V at ff_cold, where it reached 1.42 V.
+XCC ctl vss cap_cmim w=2.5u l=2.5u
 
 * bottom plate to the input
 XMBI bot gate vin vss sg13_lv_nmos w=2u l=0.13u
 
 * gate line off, as p1b rises
-* the upper device keeps its gate at VDD, so no gate oxide sees more than VDD while the line is
-* boosted
-XMOP gate vdd mid vss sg13_lv_nmos w=1u l=0.13u
+* The upper device keeps its gate at VDD, so its gate-drain voltage stays at the input level while
+* the line is boosted. As p1b rises XMOF pulls mid down faster than XMOP can drain the gate line, so
+* XMOP carries the whole boosted level from drain to source for a few tens of picoseconds. At
+* 1 um that was 1.51 V at ff_cold with the input at the top of its range; at 3 um it is 1.31 V
+* (1.48 V with the input 0.2 V beyond full scale), under the kit's 1.5 V.
+XMOP gate vdd mid vss sg13_lv_nmos w=3u l=0.13u
 XMOF mid p1b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends bootstrap

@@ -60,11 +60,15 @@ XMI2N startb start vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMI2P startb start vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * sense-cap precharge while start is high
-* cmc is held at vcmref and both outputs at vcm, so the sense caps leave start-up with exactly
-* their working charge. Without it cmc rides up with VDD on M8's gate capacitance and the outputs
-* start several hundred mV off. An error of cmc at release, against the level that the loop
-* settles to, comes back several times larger at the outputs (60 mV a cycle later at ff, 85 C, 1.14 V,
-* where vcmref is still 30 mV high at release), and the refresh caps remove it.
+* cmc is held at vcmref and both outputs at vcm, so on a supply ramp of under about 0.3 us the
+* sense caps leave start-up with their working charge. On slower ramps (10 to 100 us) ready
+* passes the inverter at 0.45 to 0.59 V of supply, before the bias has its final current, and it
+* does not re-arm after a dip to 0.7 V. The refresh caps then settle the common mode over about a
+* hundred cycles (the design review's slow-ramp case read 4.4 mV at cycle 105 after a 10 us ramp
+* at ss_cold). Without the precharge cmc rides up with VDD on M8's gate capacitance and the
+* outputs start several hundred mV off. An error of cmc at release, against the level that the
+* loop settles to, comes back several times larger at the outputs (60 mV a cycle later at ff,
+* 85 C, 1.14 V, where vcmref is still 30 mV high at release), and the refresh caps remove it.
 XNCC cmc start vcmref vss sg13_lv_nmos w=1u l=0.13u
 XPCC cmc startb vcmref vdd sg13_lv_pmos w=1u l=0.13u
 XNOP outp start vcm vss sg13_lv_nmos w=2u l=0.13u

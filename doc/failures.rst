@@ -265,3 +265,23 @@ Trim read from one cycle per input
 ----------------------------------
 
 The search read every input once. With the stage's noise estimate (211 uV rms at the input, 845 uV in each residue) one gain reading spreads by 0.30 %, more than the 0.2 % step. The design review of the finished stage (R14) puts the parts that read a step at or below zero, and stop, at 31 %, and those that land two or more codes off at 11 %. The netlist runs never showed it, because ngspice's devices are silent in transient. The search now holds each input for N cycles and averages the residues. N follows from the noise estimate and the smallest step of the row trim_step, so that the difference of two readings spreads by a quarter step at most, and it is 104 at the worst estimate (229 uV). With seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with one cycle 153 of the 200 searches stop. The netlist runs keep one cycle per input and print it.
+
+Bootstrap devices past the kit's drain-source limit
+---------------------------------------------------
+
+The sampling bench read the stress on the bootstrap on its 1 ns print step, which misses the spikes at the clock edges. A deck of its own on a 20 ps step (benches/bootstrap.sp) read 1.51 V from drain to source across XMOP at ff_cold with the input at the top of its range, and 1.68 V with the input 0.2 V beyond it, against the 1.5 V that the kit's lv MOS model files state. As p1b rises, XMOF pulls mid to ground faster than the 1 um XMOP can drain the boosted gate line, so XMOP holds the whole boosted level for a few tens of picoseconds. ctl, which follows the gate line through the gate capacitance of XMTG and XMCL, overshot it by 1.42 V. XMOP is now 3 um wide and ctl has 10 fF to vss, which give 1.31 V, and 1.48 V beyond full scale. The gate line now takes 0.71 ns instead of 0.38 ns to reach 1.5 V as p1 rises, and its drive at the top of the range is 14 mV lower, which moved the sampled third harmonic at ss_cold from -79.4 to -78.7 dBc. The row bootstrap_stress holds the figure at ff_cold, and the sampling bench no longer prints one.
+
+Looser step control that stopped runs
+-------------------------------------
+
+Ten times ngspice's charge tolerance (chgtol=1e-13) halved the stage ramp's time points, but it moved one residue by 0.022 mV and stopped the second mismatch sample of the window bench with a time step too small in the warm-up. reltol=2e-3 beside chgtol=5e-14 stopped the trim bench's search and the sampling bench during the supply ramp the same way. chgtol=5e-14 with reltol=1e-3 also stopped the settle bench at tt and the powerup bench at ss_hot, so only the stage, trim and window benches run with it, where every corner and sample ran; settle, powerup and sampling keep ngspice's default charge tolerance. Trapezoidal steps stopped three of the comparators bench's 60 samples, which now run gear steps at reltol=1e-3 with a 5 ns maximum step.
+
+Scrambler sequence that follows the time steps
+----------------------------------------------
+
+Two stage ramps at tt that differed only in chgtol applied different element levels in 24 of 100 cycles, all of them cycles whose code uses one or two elements. The co-simulated logic in Icarus cannot step back when ngspice rejects a time step, so a rejected step that crossed a clk_logic edge can advance the LFSR once more, and the two runs then go on with different permutations. The residues stay exact for the levels applied, and the stage bench records those levels and hands them to the model. A comparison of two simulator settings must therefore pair cycles with the same levels.
+
+Window figure at a marginal decision
+------------------------------------
+
+The window bench's peak residue moves in steps of about 24 % of Vref, one for each input that lies on the wrong side of a drawn threshold. In the first tt mismatch sample the input 12 mV below the +150 mV threshold sits within a fraction of a millivolt of that comparator's threshold, so its decision, and the sample's figure (63.0 or 39.3 %), follows the simulator's step control. The worst sample, which the row judges, read 63.6 % with either setting.

@@ -28,7 +28,9 @@ DPI = 90
 WIDTH_PX = 600
 EXTRACTED = "transistors, extracted array"
 
-# comparator bench: cycle n samples 4 mV x n - 58 mV from the nominal threshold
+# comparator bench: cycle n samples 3 mV x n - 39 mV from the nominal threshold
+COMPARATOR_STEP_MV = 3
+COMPARATOR_START_MV = -40.5
 THRESHOLDS_MV = [-250, -150, -50, 50, 150, 250]
 THRESHOLD_LIMIT_MV = 30
 COMPARATOR_LINE = re.compile(r"comparator th(\d): first high in cycle (\d+), threshold error (\S+) mV")
@@ -123,7 +125,7 @@ def complex_record(path, name):
 def comparator_errors_mv(path):
     """Signed threshold error of each comparator, th0 to th5, from one sample's log.
 
-    A first high decision in cycle n puts the threshold 4 mV x n - 60 mV from nominal. The largest
+    A first high decision in cycle n puts the threshold 3 mV x n - 40.5 mV from nominal. The largest
     magnitude must equal the threshold_error_mv that the sample printed.
     """
     found = {}
@@ -133,7 +135,7 @@ def comparator_errors_mv(path):
             index, cycle = int(match.group(1)), int(match.group(2))
             if index in found:
                 raise PlotError(f"{path}: comparator th{index} appears twice")
-            found[index] = 4 * cycle - 60
+            found[index] = COMPARATOR_STEP_MV * cycle + COMPARATOR_START_MV
     if sorted(found) != list(range(len(THRESHOLDS_MV))):
         raise PlotError(f"{path}: decisions of comparators {sorted(found)}, expected th0 to th5")
     errors = [found[index] for index in range(len(THRESHOLDS_MV))]
@@ -313,9 +315,9 @@ def plot_loop(records, target):
 
 def plot_comparators(records, target):
     folder = records / "comparators"
-    fig, axes = figure(500, rows=2)
+    fig, axes = figure(700, rows=3)
     sources = []
-    for axis, corner in zip(axes, ("tt", "ss_cold")):
+    for axis, corner in zip(axes, ("tt", "ss_cold", "ss_hot")):
         samples = sample_folders(folder, corner)
         errors = [comparator_errors_mv(path / "run.log") for _, path in samples]
         numbers = [number for number, _ in samples]
@@ -330,7 +332,7 @@ def plot_comparators(records, target):
         axis.grid(True, linewidth=0.3)
         sources.append(folder / f"{corner}_sample_N/run.log")
     axes[0].legend(fontsize=7, ncol=6, loc="lower center")
-    axes[1].set_xlabel("mismatch sample")
+    axes[-1].set_xlabel("mismatch sample")
     save(fig, target, sources)
 
 

@@ -16,7 +16,7 @@ CYCLES = [17, 15, 14, 13, 14, 16]
 
 
 def comparator_log(cycles=CYCLES, worst=None):
-    errors = [abs(4 * cycle - 60) for cycle in cycles]
+    errors = [abs(3 * cycle - 40.5) for cycle in cycles]
     lines = [f"comparator th{k}: first high in cycle {cycle}, threshold error {error} mV"
              for k, (cycle, error) in enumerate(zip(cycles, errors))]
     lines.append(f"threshold_error_mv = {max(errors) if worst is None else worst:.10e}")
@@ -80,12 +80,12 @@ def test_a_missing_twice_or_garbled_figure_fails(tmp_path, text):
 
 def test_comparator_errors_are_signed_from_the_first_high_cycle(tmp_path):
     (tmp_path / "run.log").write_text(comparator_log())
-    assert plots.comparator_errors_mv(tmp_path / "run.log") == [8, 0, -4, -8, -4, 4]
+    assert plots.comparator_errors_mv(tmp_path / "run.log") == [10.5, 4.5, 1.5, -1.5, 1.5, 7.5]
 
 
 def test_comparator_errors_in_the_other_order(tmp_path):
     (tmp_path / "run.log").write_text(comparator_log(list(reversed(CYCLES))))
-    assert plots.comparator_errors_mv(tmp_path / "run.log") == [4, -4, -8, -4, 0, 8]
+    assert plots.comparator_errors_mv(tmp_path / "run.log") == [7.5, 1.5, -1.5, 1.5, 4.5, 10.5]
 
 
 @pytest.mark.parametrize("change", ["drop", "twice", "worst"])

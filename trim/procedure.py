@@ -19,7 +19,8 @@ CODES = 16
 # 6 at the trim bench's three corners, so the first run reads 6 as well and usually ends the search.
 FIRST_CODES = (8, 7, 6)
 ROUNDS = 4
-WARMUP = 8
+# the output common mode is within 20 mV of 0.6 V by 0.6 us at every corner and supply
+WARMUP = 6
 OFFSET = 0.02
 THRESHOLDS = [0.05, 0.15, 0.25]
 # code change in the hold phase before a group, so that clk_logic registers it at the group's p1

@@ -13,8 +13,11 @@ import residue  # noqa: E402
 
 MODEL = ROOT / "build/logic/dem_scrambler_cosim.vvp"
 # Trapezoidal steps at the default tolerance move no residue by more than 0.02 mV against
-# gear at reltol=1e-4, at a third of the cost.
-OPTIONS = "method=trap reltol=1e-3"
+# gear at reltol=1e-4, at a third of the cost. The charge tolerance sets the step control on
+# the small switched nodes: five times ngspice's default cuts the ramp's time points at tt by a
+# third and moves no residue by more than 0.012 mV. chgtol=1e-13 moved one by 0.022 mV, and it,
+# or reltol=2e-3 beside 5e-14, stopped some runs with a time step too small.
+OPTIONS = "method=trap reltol=1e-3 chgtol=5e-14"
 # Stepped inputs move this far into a cycle, after p2e has fallen and the previous residue is
 # read, so that their edge does not couple into a residue at its read instant.
 INPUT_EDGE_NS = 10
