@@ -116,3 +116,58 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The model bench reads its thresholds from a block run of subadc as wired.
      - The fault subadc_wrong_tap (a comparator on the +-250 mV taps instead of +-150 mV) moves the model's third harmonic 28.2 dB off the closed form, and model_spurs fails.
+   * - R10
+     - The array's unit row saw neither placement nor dummies: a row with no common centroid, unmirrored sides or no dummies passed DRC, LVS and the row.
+     - serious
+     - benches/array_placement.py reads each main unit's position from the GDS and prints the element error per unit density gradient in x and y and the main units lacking a neighbour; unit_error is tightened to 0.03 %.
+     - signoff/array.toml rows placement_gradient_x/y (0) and placement_neighbours (0); faults array_netlist_order (45 um), array_end_dummies (2) and array_band_short (unit_error 0.045 to 0.055 %) are caught. A layout whose sides are unmirrored but keep a common centroid is not seen by the gradient figure.
+   * - R11
+     - The array's matching row ran without mismatch.
+     - serious
+     - array_units holds one copy of the array under mismatch; the row element_spread takes the sigma over 30 fixed seeds.
+     - element_spread 0.051 % at tt against 0.085 % (0.050 % predicted from the kit's sigma); unit_error stays as the systematic figure.
+   * - R12
+     - The model bench never reset the scrambler, so dem_sfdr_gain compared two frozen orders.
+     - serious
+     - The bench resets the scrambler as its own testbench does, stops on an unknown state and requires all six orders with DEM on.
+     - model bench at tt: 6.27 dB over the 40 draws, 5.19 dB over 200 pooled draws (``make dem-pool``); ``tests/test_model.py`` runs the old reset and a scrambler missing one order, and both fail.
+   * - R13
+     - The model's sampler compared intervals exactly and dropped the slope when an input update fell on the sampling edge.
+     - serious
+     - Intervals are compared with a margin of half a picosecond.
+     - ``tests/test_model.py``: a 4.84 MHz sine updated every 0.1 ns holds within 20 uV of the lagged sine, and the exact compare fails in a copy.
+   * - R14
+     - The production trim read one cycle per input, which the stage's own noise defeats.
+     - serious
+     - The procedure averages N cycles per input, N from the noise estimate (104 at 229 uV); netlist runs use one and print it.
+     - ``tests/test_trim.py`` with seeded noise at 229 uV: 180 of 200 parts on their best code, none stopped, against 153 stopped with one cycle.
+   * - R15
+     - The trim's code was extrapolated from codes 8 and 7, and its check shared the extrapolation.
+     - moderate
+     - The search reads codes 8, 7 and 6 and then the predicted code and its neighbour until two adjacent codes straddle zero; ``make trim-check`` reads the chosen code and both neighbours and requires the best.
+     - ``make trim-check`` (outside CI): the array with -1 % feedback units picked 11, the measured best (+0.092 %, against -0.118 % at 12); a test with unequal bit weights.
+   * - R16
+     - The bootstrap put more than 1.5 V across XMOP at ff_cold at the clock edges, and the sampling bench's 1 ns step read it low.
+     - serious
+     - XMOP is 3 um wide and ctl has 10 fF to vss; a bench on a 20 ps step.
+     - row bootstrap_stress at ff_cold: 1.315 V against 1.5 V, 1.48 V with the input 0.2 V beyond full scale (printed).
+   * - R17
+     - The comparator row never visited ss_hot, and its 4 mV step was coarse.
+     - moderate
+     - The project's own row at ss_hot with 20 samples; a 3 mV step. The resizing for a smaller offset is not done yet.
+     - comparator_threshold_hot 25.5 mV at ss_hot; the locked row 25.5 mV at tt.
+   * - R18
+     - The start-up detector's claim held only for fast supply ramps; the datasheet lacked power sequencing and freeze timing.
+     - minor
+     - The comment in circuits/cmfb.sp is corrected. The datasheet lines are not written yet.
+     - Reading. The slow-ramp powerup case was not run.
+   * - R19
+     - The input-referred noise estimate (211 to 229 uV) is as large as the quantization noise.
+     - serious
+     - Open: the OTA is to be redesigned for 170 uV at every corner.
+     - none yet
+   * - R20
+     - CI took 271 to 344 CPU minutes.
+     - serious
+     - Charge tolerance, shorter warm-ups and a cheaper comparators bench.
+     - Open: the ratio to one stage bench run is still above 7 (see the closing figures of the CI run).

@@ -33,7 +33,7 @@ Every analog block is a transistor schematic, except the capacitor array, which 
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns | 0.049 ns, 0.151 ns | routed scrambler, OpenROAD |
 | flow_route_violations | 0 | 0 | routed scrambler, OpenROAD |
 | settling_20msps (stretch) | 0.1 % FS | 0.028 % FS at ss_hot | transistors, extracted array |
-| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 2.21 dB, missed | model |
+| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 6.27 dB (5.19 dB over 200 pooled draws, `make dem-pool`) | model |
 
 The project adds rows of its own, from its design review and its crossings:
 
@@ -43,9 +43,14 @@ The project adds rows of its own, from its design review and its crossings:
 | trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.204 to 0.208 % at tt, ss_hot and ff_cold | transistors, extracted array |
 | powerup_common_mode (output common mode, cycles 10 to 15 after a supply ramp) | 20 mV | 4.4 mV at ss_cold | transistors, extracted array |
 | phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 67.5 deg at 1.26 V | transistors, extracted array |
-| unit_error (signoff/array.toml: worst DAC unit charge against the feedback unit) | 0.1 % | 0.015 % at ff_hot | extracted array, tt, ss_cold and ff_hot |
+| unit_error (signoff/array.toml: worst DAC unit charge against the feedback unit, without mismatch, systematic) | 0.03 % | 0.015 % at ff_hot | extracted array, tt, ss_cold and ff_hot |
+| element_spread (signoff/array.toml: sigma of element 0's differential error about the three elements' mean, 30 mismatch samples) | 0.085 % | 0.051 % at tt | extracted array |
+| placement_gradient_x, placement_gradient_y (element error per 1 %/um density gradient) | 0.005 | 0, 0 | drawn GDS |
+| placement_neighbours (main units lacking a unit or dummy beside them) | 0 | 0 | drawn GDS |
+| bootstrap_stress (largest voltage across a bootstrap or input device, 20 ps step) | 1.5 V | 1.315 V at ff_cold (1.48 V with the input 0.2 V beyond full scale, printed) | transistors |
+| comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 25.5 mV | schematic |
 
-Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). The stretch row dem_sfdr_gain is missed: after trim, up to half a trim step of DAC step error is common to every element, as large as the element mismatch at the kit's sigma, and DEM does not spread it. `signoff/pending`, which CI prints, is empty: both configurations ended in SIGNOFF PASS.
+Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). The stretch row dem_sfdr_gain is met over its 40 draws since the model bench resets the scrambler; over 200 pooled draws the median is 5.19 dB, so its margin depends on the seed. `signoff/pending`, which CI prints, is empty: both configurations ended in SIGNOFF PASS.
 
 The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate (211 uV rms at the input at tt, an estimate from .noise and kT/C) and the curves. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
@@ -82,21 +87,23 @@ The real-number model (model/) has the stage's pins and computes the held residu
 | settle | deck with `benches/settle_post.py`: -FS to +FS step after 1 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | about 6 min at 10 MHz, 9 at 20 MHz |
 | trim | command `benches/stage/trim.py` with the production procedure of trim/: jumps at codes 8 and 7 in one run at 27 C and 1.2 V with DEM frozen, which gives the gain error and the step per code, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
 | powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 4 min |
-| sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct, max_stress_v | about 2.7 min |
+| sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | about 1 min |
+| bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | under 1 min |
+| array_placement (signoff/array.toml) | command `benches/array_placement.py`: main units' positions and neighbours read from the GDS | gradient_x_um, gradient_y_um, neighbours_missing | seconds |
 | loop | deck: hold-phase AC loop gain, differential and common mode, with the array in its hold state | pm_deg, cm_pm_deg, dc_gain_db, ugf_mhz | 8 s |
 | startup | deck: supply ramp from 0 V with every node discharged | time_us, iref_ua | 3 s |
-| comparators | deck: ladder and six comparators, each threshold found in 30 cycles | threshold_error_mv | about 1 min |
+| comparators | deck: ladder and six comparators, each threshold found in 27 cycles of 3 mV | threshold_error_mv | about 7 s |
 | logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | 8 s |
 | model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | about 5.5 min |
 | flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | about 4 min |
 | noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate) | 3 s |
 | array_units (signoff/array.toml) | deck: AC charge of each unit through the extracted array's own switches | unit_error_pct, feedback_ff | 30 s for the whole configuration, DRC, LVS and extraction included |
 
-Every stage bench (stage, window, settle, trim, powerup) checks the output common mode at each residue it reads and fails when it is more than 20 mV from 0.6 V. Stepped inputs move 10 ns into their cycle, after the previous residue has been read. The bench's max_stress_v (largest gate-to-source or gate-to-drain voltage of the bootstrap and input devices) includes the spikes at the clock edges, which reach 0.1 to 0.2 V above VDD for a time step or two, and is printed, not judged.
+Every stage bench (stage, window, settle, trim, powerup) checks the output common mode at each residue it reads and fails when it is more than 20 mV from 0.6 V. Stepped inputs move 10 ns into their cycle, after the previous residue has been read.
 
 `tests/cases/` also holds check decks that were run while designing and that CI does not run: the clock generator's timing, the array's gain and trim step with a stand-in amplifier, and the comparator's decision time with 1 mV overdrive.
 
-The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost.
+The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost. The stage, trim and window benches also take chgtol=5e-14, which cut the ramp's time points at tt by a third and moved no residue by more than 0.012 mV.
 
 ## Layout of the repository
 
