@@ -23,8 +23,8 @@ Vtrim1 trim1_src 0 0
 Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
-.options method=trap reltol=1e-3
-.tran 1n {15*per+5n} uic
+.options method=trap reltol=1e-3 chgtol=3e-14
+.tran 1n {15*per+5n} 0 2n uic
 .save v(outp) v(outn) v(xstage.p2e) v(pos0) v(pos1) v(pos2)
 
 .control

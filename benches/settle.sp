@@ -6,8 +6,8 @@
 .include $ROOT/circuits/stage.sp
 .include $ROOT/benches/stage/fixture.sp
 
-* warm-up of 0.6 us whatever the clock rate; the output common mode is within 20 mV by 0.5 us
-.param warm={floor(0.6u/per)}
+* warm-up of 0.5 us whatever the clock rate, by when the output common mode is within 20 mV
+.param warm={floor(0.5u/per+0.01)}
 
 * clock: the second source cancels the clock pulses of cycles warm+3 and warm+4 edge for edge and
 * then rises when pulse warm+4 falls, so cycle warm+2 holds for two periods, four times its
@@ -33,8 +33,8 @@ Vtrim1 trim1_src 0 0
 Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
-.options method=trap reltol=1e-3
-.tran 1n {(warm+4.5)*per+5n} uic
+.options method=trap reltol=1e-3 chgtol=3e-14
+.tran 1n {(warm+4.5)*per+5n} 0 2n uic
 .save v(outp) v(outn) v(xstage.p1) v(xstage.p2) v(xstage.p2e) v(pos0) v(neg0)
 
 .control

@@ -1,4 +1,4 @@
-* residue around the six thresholds, six inputs from -60 to +60 mV about each
+* residue around the six thresholds, an input 12 mV either side of each
 .param fs_mhz=10
 .param per={1u/fs_mhz}
 .csparam per={1u/fs_mhz}
@@ -13,33 +13,19 @@ Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5*per-100p} {per})
 
 * Each input moves 10 ns into its cycle, after the previous residue is read, so that its edge
 * does not couple into that residue at its read instant.
-* six warm-up cycles, then one input a cycle: threshold -60, -36, -12, +12, +36, +60 mV
-Vinp vinp_src 0 pwl(0 0.445
-+ {warm*per+10n} 0.445 {warm*per+11n} 0.445 {(warm+1)*per+10n} 0.445 {(warm+1)*per+11n} 0.457 {(warm+2)*per+10n} 0.457 {(warm+2)*per+11n} 0.469
-+ {(warm+3)*per+10n} 0.469 {(warm+3)*per+11n} 0.481 {(warm+4)*per+10n} 0.481 {(warm+4)*per+11n} 0.493 {(warm+5)*per+10n} 0.493 {(warm+5)*per+11n} 0.505
-+ {(warm+6)*per+10n} 0.505 {(warm+6)*per+11n} 0.495 {(warm+7)*per+10n} 0.495 {(warm+7)*per+11n} 0.507 {(warm+8)*per+10n} 0.507 {(warm+8)*per+11n} 0.519
-+ {(warm+9)*per+10n} 0.519 {(warm+9)*per+11n} 0.531 {(warm+10)*per+10n} 0.531 {(warm+10)*per+11n} 0.543 {(warm+11)*per+10n} 0.543 {(warm+11)*per+11n} 0.555
-+ {(warm+12)*per+10n} 0.555 {(warm+12)*per+11n} 0.545 {(warm+13)*per+10n} 0.545 {(warm+13)*per+11n} 0.557 {(warm+14)*per+10n} 0.557 {(warm+14)*per+11n} 0.569
-+ {(warm+15)*per+10n} 0.569 {(warm+15)*per+11n} 0.581 {(warm+16)*per+10n} 0.581 {(warm+16)*per+11n} 0.593 {(warm+17)*per+10n} 0.593 {(warm+17)*per+11n} 0.605
-+ {(warm+18)*per+10n} 0.605 {(warm+18)*per+11n} 0.595 {(warm+19)*per+10n} 0.595 {(warm+19)*per+11n} 0.607 {(warm+20)*per+10n} 0.607 {(warm+20)*per+11n} 0.619
-+ {(warm+21)*per+10n} 0.619 {(warm+21)*per+11n} 0.631 {(warm+22)*per+10n} 0.631 {(warm+22)*per+11n} 0.643 {(warm+23)*per+10n} 0.643 {(warm+23)*per+11n} 0.655
-+ {(warm+24)*per+10n} 0.655 {(warm+24)*per+11n} 0.645 {(warm+25)*per+10n} 0.645 {(warm+25)*per+11n} 0.657 {(warm+26)*per+10n} 0.657 {(warm+26)*per+11n} 0.669
-+ {(warm+27)*per+10n} 0.669 {(warm+27)*per+11n} 0.681 {(warm+28)*per+10n} 0.681 {(warm+28)*per+11n} 0.693 {(warm+29)*per+10n} 0.693 {(warm+29)*per+11n} 0.705
-+ {(warm+30)*per+10n} 0.705 {(warm+30)*per+11n} 0.695 {(warm+31)*per+10n} 0.695 {(warm+31)*per+11n} 0.707 {(warm+32)*per+10n} 0.707 {(warm+32)*per+11n} 0.719
-+ {(warm+33)*per+10n} 0.719 {(warm+33)*per+11n} 0.731 {(warm+34)*per+10n} 0.731 {(warm+34)*per+11n} 0.743 {(warm+35)*per+10n} 0.743 {(warm+35)*per+11n} 0.755)
-Vinn vinn_src 0 pwl(0 0.755
-+ {warm*per+10n} 0.755 {warm*per+11n} 0.755 {(warm+1)*per+10n} 0.755 {(warm+1)*per+11n} 0.743 {(warm+2)*per+10n} 0.743 {(warm+2)*per+11n} 0.731
-+ {(warm+3)*per+10n} 0.731 {(warm+3)*per+11n} 0.719 {(warm+4)*per+10n} 0.719 {(warm+4)*per+11n} 0.707 {(warm+5)*per+10n} 0.707 {(warm+5)*per+11n} 0.695
-+ {(warm+6)*per+10n} 0.695 {(warm+6)*per+11n} 0.705 {(warm+7)*per+10n} 0.705 {(warm+7)*per+11n} 0.693 {(warm+8)*per+10n} 0.693 {(warm+8)*per+11n} 0.681
-+ {(warm+9)*per+10n} 0.681 {(warm+9)*per+11n} 0.669 {(warm+10)*per+10n} 0.669 {(warm+10)*per+11n} 0.657 {(warm+11)*per+10n} 0.657 {(warm+11)*per+11n} 0.645
-+ {(warm+12)*per+10n} 0.645 {(warm+12)*per+11n} 0.655 {(warm+13)*per+10n} 0.655 {(warm+13)*per+11n} 0.643 {(warm+14)*per+10n} 0.643 {(warm+14)*per+11n} 0.631
-+ {(warm+15)*per+10n} 0.631 {(warm+15)*per+11n} 0.619 {(warm+16)*per+10n} 0.619 {(warm+16)*per+11n} 0.607 {(warm+17)*per+10n} 0.607 {(warm+17)*per+11n} 0.595
-+ {(warm+18)*per+10n} 0.595 {(warm+18)*per+11n} 0.605 {(warm+19)*per+10n} 0.605 {(warm+19)*per+11n} 0.593 {(warm+20)*per+10n} 0.593 {(warm+20)*per+11n} 0.581
-+ {(warm+21)*per+10n} 0.581 {(warm+21)*per+11n} 0.569 {(warm+22)*per+10n} 0.569 {(warm+22)*per+11n} 0.557 {(warm+23)*per+10n} 0.557 {(warm+23)*per+11n} 0.545
-+ {(warm+24)*per+10n} 0.545 {(warm+24)*per+11n} 0.555 {(warm+25)*per+10n} 0.555 {(warm+25)*per+11n} 0.543 {(warm+26)*per+10n} 0.543 {(warm+26)*per+11n} 0.531
-+ {(warm+27)*per+10n} 0.531 {(warm+27)*per+11n} 0.519 {(warm+28)*per+10n} 0.519 {(warm+28)*per+11n} 0.507 {(warm+29)*per+10n} 0.507 {(warm+29)*per+11n} 0.495
-+ {(warm+30)*per+10n} 0.495 {(warm+30)*per+11n} 0.505 {(warm+31)*per+10n} 0.505 {(warm+31)*per+11n} 0.493 {(warm+32)*per+10n} 0.493 {(warm+32)*per+11n} 0.481
-+ {(warm+33)*per+10n} 0.481 {(warm+33)*per+11n} 0.469 {(warm+34)*per+10n} 0.469 {(warm+34)*per+11n} 0.457 {(warm+35)*per+10n} 0.457 {(warm+35)*per+11n} 0.445)
+* six warm-up cycles, then one input a cycle, 12 mV below and 12 mV above each threshold. The
+* peak residue sits at these two inputs for any comparator within 36 mV of its threshold. An input
+* 36 mV or more away would set it only past that, where comparator_threshold (30 mV) fails.
+Vinp vinp_src 0 pwl(0 0.469
++ {(warm+1)*per+10n} 0.469 {(warm+1)*per+11n} 0.481 {(warm+2)*per+10n} 0.481 {(warm+2)*per+11n} 0.519 {(warm+3)*per+10n} 0.519 {(warm+3)*per+11n} 0.531
++ {(warm+4)*per+10n} 0.531 {(warm+4)*per+11n} 0.569 {(warm+5)*per+10n} 0.569 {(warm+5)*per+11n} 0.581 {(warm+6)*per+10n} 0.581 {(warm+6)*per+11n} 0.619
++ {(warm+7)*per+10n} 0.619 {(warm+7)*per+11n} 0.631 {(warm+8)*per+10n} 0.631 {(warm+8)*per+11n} 0.669 {(warm+9)*per+10n} 0.669 {(warm+9)*per+11n} 0.681
++ {(warm+10)*per+10n} 0.681 {(warm+10)*per+11n} 0.719 {(warm+11)*per+10n} 0.719 {(warm+11)*per+11n} 0.731)
+Vinn vinn_src 0 pwl(0 0.731
++ {(warm+1)*per+10n} 0.731 {(warm+1)*per+11n} 0.719 {(warm+2)*per+10n} 0.719 {(warm+2)*per+11n} 0.681 {(warm+3)*per+10n} 0.681 {(warm+3)*per+11n} 0.669
++ {(warm+4)*per+10n} 0.669 {(warm+4)*per+11n} 0.631 {(warm+5)*per+10n} 0.631 {(warm+5)*per+11n} 0.619 {(warm+6)*per+10n} 0.619 {(warm+6)*per+11n} 0.581
++ {(warm+7)*per+10n} 0.581 {(warm+7)*per+11n} 0.569 {(warm+8)*per+10n} 0.569 {(warm+8)*per+11n} 0.531 {(warm+9)*per+10n} 0.531 {(warm+9)*per+11n} 0.519
++ {(warm+10)*per+10n} 0.519 {(warm+10)*per+11n} 0.481 {(warm+11)*per+10n} 0.481 {(warm+11)*per+11n} 0.469)
 
 * logic held in reset for two cycles, DEM running, trim at mid code
 Vrst rst_src 0 pwl(0 0 {2*per+20n} 0 {2*per+20.1n} {vdd})
@@ -50,7 +36,7 @@ Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
 .options method=trap reltol=1e-3 chgtol=5e-14
-.tran 1n {(warm+36)*per+5n} uic
+.tran 1n {(warm+12)*per+5n} 0 2n uic
 .save v(vinp_src) v(vinn_src) v(outp) v(outn) v(xstage.p1e) v(xstage.p2e) v(code0) v(code1) v(code2)
 + v(pos0) v(pos1) v(pos2) v(neg0) v(neg1) v(neg2)
 

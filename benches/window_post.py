@@ -11,7 +11,7 @@ import common  # noqa: E402
 from common import residue  # noqa: E402
 
 WARMUP = 6
-POINTS = 36
+POINTS = 12
 
 
 def main():

@@ -274,7 +274,7 @@ The sampling bench read the stress on the bootstrap on its 1 ns print step, whic
 Looser step control that stopped runs
 -------------------------------------
 
-Ten times ngspice's charge tolerance (chgtol=1e-13) halved the stage ramp's time points, but it moved one residue by 0.022 mV and stopped the second mismatch sample of the window bench with a time step too small in the warm-up. reltol=2e-3 beside chgtol=5e-14 stopped the trim bench's search and the sampling bench during the supply ramp the same way. chgtol=5e-14 with reltol=1e-3 also stopped the settle bench at tt and the powerup bench at ss_hot, so only the stage, trim and window benches run with it, where every corner and sample ran; settle, powerup and sampling keep ngspice's default charge tolerance. Trapezoidal steps stopped three of the comparators bench's 60 samples, which now run gear steps at reltol=1e-3 with a 5 ns maximum step.
+Ten times ngspice's charge tolerance (chgtol=1e-13) halved the stage ramp's time points, but it moved one residue by 0.022 mV and stopped the second mismatch sample of the window bench with a time step too small in the warm-up. reltol=2e-3 beside chgtol=5e-14 stopped the trim bench's search and the sampling bench during the supply ramp the same way. chgtol=5e-14 with reltol=1e-3 also stopped the settle bench at tt and the powerup bench at ss_hot, so only the stage, trim and window benches run with it, where every corner and sample ran. Settle and powerup take chgtol=3e-14, which ran at every corner. On the sampling bench chgtol=3e-14 moved the third harmonic at ff_cold from -88.6 to -79.5 dBc, so sampling keeps ngspice's default. Trapezoidal steps stopped three of the comparators bench's 60 samples, which now run gear steps at reltol=1e-3 with a 5 ns maximum step.
 
 Scrambler sequence that follows the time steps
 ----------------------------------------------
@@ -285,3 +285,8 @@ Window figure at a marginal decision
 ------------------------------------
 
 The window bench's peak residue moves in steps of about 24 % of Vref, one for each input that lies on the wrong side of a drawn threshold. In the first tt mismatch sample the input 12 mV below the +150 mV threshold sits within a fraction of a millivolt of that comparator's threshold, so its decision, and the sample's figure (63.0 or 39.3 %), follows the simulator's step control. The worst sample, which the row judges, read 63.6 % with either setting.
+
+Truncation tolerance with the co-simulated logic
+------------------------------------------------
+
+ngspice sets trtol to 1 in any deck with XSPICE devices, and the scrambler's d_cosim instance is one, so every stage bench runs seven times tighter truncation control than a plain analog deck. ``set xtrtol=2`` lifts that. It cut the trim bench's Newton iterations by 18 % and moved no residue of the stage ramp at tt by more than 0.011 mV, but it stopped the first window sample at tt with a time step too small 251 ns into the warm-up, and xtrtol=3 stopped the trim deck the same way. Every stage bench keeps ngspice's setting. A larger absolute current tolerance (abstol=1e-10 and 1e-9) moved the iteration count by under 1 %, so it is not used either.

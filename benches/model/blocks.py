@@ -289,7 +289,9 @@ Xarray vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn vcm vcm p1 p1b p1e bootp bootn
 + vdd 0 vdd 0 vdd 0 0 vdd array
 Cw_vinp vinp 0 40f
 Cw_vinn vinn 0 40f
-.options method=gear reltol=1e-4
+* trapezoidal steps at reltol=1e-3 took a third of gear's time at 1e-4 and moved model_spurs at tt
+* from 0.027 to 0.028 dB
+.options method=trap reltol=1e-3
 .tran 1n {stop + period_ns / 2}n uic
 .save v(vinp) v(vinn) v(xarray.ep0) v(xarray.en0) v(xp) v(xn) v(p1e) v(p2)
 .control
@@ -432,7 +434,7 @@ Rinp inp_src vinp 50
 Vinn inn_src 0 pwl({negative})
 Rinn inn_src vinn 50
 Xsubadc vdd 0 lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 subadc
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .tran 1n {stop:.3f}n
 .save v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(lat)
 .control

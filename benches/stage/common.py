@@ -18,6 +18,10 @@ MODEL = ROOT / "build/logic/dem_scrambler_cosim.vvp"
 # third and moves no residue by more than 0.012 mV. chgtol=1e-13 moved one by 0.022 mV, and it,
 # or reltol=2e-3 beside 5e-14, stopped some runs with a time step too small.
 OPTIONS = "method=trap reltol=1e-3 chgtol=5e-14"
+# Without a maximum step ngspice takes the 1 ns print step as one, and a third of each cycle's time
+# points fall in the quiet stretches between the clock edges. A 2 ns maximum cuts the Newton
+# iterations by about 8 % and moved no settled residue by more than 0.003 mV.
+MAX_STEP_NS = 2
 # Stepped inputs move this far into a cycle, after p2e has fallen and the previous residue is
 # read, so that their edge does not couple into a residue at its read instant.
 INPUT_EDGE_NS = 10
@@ -40,15 +44,19 @@ class Run:
         if not MODEL.exists():
             sys.exit(f"{MODEL} is missing: run make first")
 
-    def header_at(self, vdd, temp):
-        """A copy of signoff's header at another supply and temperature, same process."""
+    def header_text_at(self, vdd, temp):
+        """signoff's header at another supply and temperature, same process."""
         text = Path(self.header).read_text()
         text, temps = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp:g}", text)
         text, supplies = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
         if temps != 1 or supplies != 1:
             sys.exit(f"{self.header}: expected one .temp and one .param vdd line")
+        return text
+
+    def header_at(self, vdd, temp):
+        """A copy of signoff's header at another supply and temperature, written to the run folder."""
         path = self.folder / f"header_{vdd:g}v_{temp:g}c.spice"
-        path.write_text(text)
+        path.write_text(self.header_text_at(vdd, temp))
         return path
 
     def deck(self, name, title, sources, tstop_ns, step_ns, measures=(), options="", header=None):
@@ -67,7 +75,7 @@ class Run:
             clock_source(self.fs_mhz),
             *sources,
             f".options {options or OPTIONS}",
-            f".tran {step_ns}n {tstop_ns}n uic",
+            f".tran {step_ns}n {tstop_ns}n 0 {MAX_STEP_NS}n uic",
             ".save " + " ".join(f"v({node})" for node in SAVED) + " i(vdd) i(vrp) i(vrn)",
             ".control",
             "run",

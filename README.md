@@ -82,10 +82,10 @@ The real-number model (model/) has the stage's pins and computes the held residu
 
 | Bench | Kind | Prints | Time of one run (one thread, `signoff sim` on the slower machine below) |
 |---|---|---|---|
-| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after ten warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | about 29 min (ss_hot), of which the model's block runs and the model take about 1.5 |
-| window | deck with `benches/window_post.py`: 36 cycles, six inputs around each threshold | residue_peak_pct, cm_error_mv | about 17 min |
-| settle | deck with `benches/settle_post.py`: -FS to +FS step after 1 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | about 6 min at 10 MHz, 9 at 20 MHz |
-| trim | command `benches/stage/trim.py` with the production procedure of trim/: jumps at codes 8 and 7 in one run at 27 C and 1.2 V with DEM frozen, which gives the gain error and the step per code, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
+| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after six warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | about 29 min (ss_hot), of which the model's block runs and the model take about 1.5 |
+| window | deck with `benches/window_post.py`: six warm-up cycles, then an input 12 mV either side of each threshold | residue_peak_pct, cm_error_mv | about 17 min |
+| settle | deck with `benches/settle_post.py`: -FS to +FS step after 0.5 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | about 6 min at 10 MHz, 9 at 20 MHz |
+| trim | command `benches/stage/trim.py` with the production procedure of trim/: jumps at codes 8 and 7 in one run at 27 C and 1.2 V with DEM frozen, which gives the gain error and the step per code, then the gain at the chosen code and the run's supply and temperature; the search runs once a corner and the corner's other points read it | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
 | powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 4 min |
 | sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | about 1 min |
 | bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | under 1 min |
@@ -103,7 +103,9 @@ Every stage bench (stage, window, settle, trim, powerup) checks the output commo
 
 `tests/cases/` also holds check decks that were run while designing and that CI does not run: the clock generator's timing, the array's gain and trim step with a stand-in amplifier, and the comparator's decision time with 1 mV overdrive.
 
-The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost. The stage, trim and window benches also take chgtol=5e-14, which cut the ramp's time points at tt by a third and moved no residue by more than 0.012 mV.
+The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost. The stage, trim and window benches also take chgtol=5e-14, which cut the ramp's time points at tt by a third and moved no residue by more than 0.012 mV. Settle and powerup take chgtol=3e-14, which cut their Newton iterations by a quarter. The stage-level decks run a 2 ns maximum step. Without one, ngspice takes the 1 ns print step as the maximum, and a third of each cycle's time points fall between the clock edges. The 2 ns step cut the ramp's iterations at tt by 9 % and moved no residue by more than 0.012 mV. The model's block runs of the input gates and of subadc run trapezoidal steps at reltol=1e-3 in place of gear at 1e-4, at a third of the cost. That moved model_spurs from 0.027 to 0.028 dB, and together with the ramp's shorter warm-up and its maximum step it moved model_agreement at tt from 0.0156 to 0.0146 % FS.
+
+CPU time is what CI spends most carefully, so the stage-level benches simulate no cycle that a figure does not need. The trim bench's search at 27 C and 1.2 V does not depend on the point of the supply and temperature grid that a run holds, so the first run at a corner simulates it in a folder beside the run folders, named by a digest of the header and every file its decks read, and the corner's other runs wait for it and read its result. The window bench reads an input 12 mV either side of each threshold, where the peak residue sits for any comparator within 36 mV of its threshold.
 
 ## Layout of the repository
 
