@@ -54,9 +54,10 @@ Cw_xp xp 0 10f
 Cw_xn xn 0 10f
 
 * Trapezoidal steps on a 1 ns print step read hd3 within 0.9 dB of gear at reltol=1e-4 on a
-* 100 ps step, which took five times as long.
+* 100 ps step, which took five times as long. A 2 ns maximum step saves 12 % of the iterations and
+* moved hd3 by at most 0.6 dB (ss_hot). chgtol=3e-14 moved it by 9 dB at ff_cold.
 .options method=trap reltol=1e-3
-.tran 1n {(warm+samples+0.2)*per} uic
+.tran 1n {(warm+samples+0.2)*per} 0 2n uic
 .save v(xp) v(xn) v(p1e) v(p2) v(vinp) v(vinn) v(bootp) v(bootn)
 
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R9, of which R7 to R9 concern the model. The table gives each finding, its severity, the fix and what covers it now.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R9, of which R7 to R9 concern the model. The review of the finished stage added R10 to R20, and a review of the plan beyond the specification (rate modes, power-down, noise, comparator offset, CI budget) added B1 to B5. The table gives each finding, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,28 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - Charge tolerance, shorter warm-ups and a cheaper comparators bench.
      - Open: the ratio to one stage bench run is still above 7 (see the closing figures of the CI run).
+   * - B1
+     - Scaling the OTA current by switched mirror legs breaks its replicas: the loads and M5 go into triode at four times the current, and cmc falls under the level where M6 leaves saturation at ss_hot.
+     - serious
+     - Open: the replica current is to scale with the rate at a fixed lift, M8's legs to switch with M7's, and vcmref and the start-up detector to stay at one unit.
+     - none yet (an operating-point check at each rate and corner, loop margins at the lowest and highest currents, powerup at half the current)
+   * - B2
+     - The noise budget took 2kT/C at 27 C, while the row holds at 85 C.
+     - serious
+     - Open: 170 uV rms at every corner, 150 uV at tt as the aim, a per-device breakdown at the hot corners first, and longer M7 and M8.
+     - none yet (the noise bench with a row at every corner)
+   * - B3
+     - Noise, speed and power were planned apart, and four times the current with the noise changes reaches about 4.1 mW at 40 MS/s.
+     - serious
+     - Open: one sizing calculation for noise, settling at the highest rate and power; the highest rate is the fastest that fits under 4 mW.
+     - none yet (a power bench at each rate, the settle bench at the highest rate)
+   * - B4
+     - The power-up common-mode row reads cycles 10 to 15, which at 40 MS/s is 0.25 to 0.375 us, before a 60 mV error at the detector's release has fallen under 20 mV.
+     - moderate
+     - Open: wake-up and power-up are to be stated in time, at most 2 us at every rate and corner; the powerup row stays at 10 MS/s.
+     - none yet (a wake-up row, and powerup at the highest rate)
+   * - B5
+     - The named levers could not bring CI under 200 CPU minutes, and the mode rows at every corner would add more.
+     - serious
+     - The trim search runs once a corner, the window bench reads the inputs next to each threshold, the stage benches take a 2 ns maximum step and shorter warm-ups, settle and powerup a larger charge tolerance, the model's block runs trapezoidal steps. New rows run at their binding corners.
+     - The CI run's CPU time against one stage run (R20).
