@@ -92,7 +92,7 @@ The real-number model (model/) has the stage's pins and computes the held residu
 | array_placement (signoff/array.toml) | command `benches/array_placement.py`: main units' positions and neighbours read from the GDS | gradient_x_um, gradient_y_um, neighbours_missing | seconds |
 | loop | deck: hold-phase AC loop gain, differential and common mode, with the array in its hold state | pm_deg, cm_pm_deg, dc_gain_db, ugf_mhz | 8 s |
 | startup | deck: supply ramp from 0 V with every node discharged | time_us, iref_ua | 3 s |
-| comparators | deck: ladder and six comparators, each threshold found in 27 cycles of 3 mV | threshold_error_mv | about 7 s |
+| comparators | deck: ladder and six comparators, each threshold found to 3 mV by a coarse pass of 9 cycles and a fine pass of 3, or by all 27 levels when the passes disagree | threshold_error_mv | about 7 s |
 | logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | 8 s |
 | model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | about 5.5 min |
 | flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | about 4 min |
