@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool clean
+.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool powerup-slow clean
 
 all: rtl model layout
 
@@ -78,6 +78,11 @@ POOL_RECORD ?= build/signoff/geotrim/spec/model/tt
 POOL_DIR ?= build/model/pool
 dem-pool:
 	$(PYTHON) benches/model/pool.py $(POOL_RECORD) --draws 200 --folder $(POOL_DIR)
+
+# output common mode after a 10 us supply ramp, about 110 cycles, outside CI
+POWERUP_CORNER ?= ss_cold
+powerup-slow: rtl layout
+	signoff sim $(CONFIG) powerup_slow --corner $(POWERUP_CORNER) --out build/powerup_slow/$(POWERUP_CORNER)
 
 $(TRIM_DIR)/array.spice: build/layout/array.gds
 	signoff extract $(CONFIG) array --out $(TRIM_DIR)/extract --to $(TRIM_DIR)

@@ -63,9 +63,9 @@ XMI2P startb start vdd vdd sg13_lv_pmos w=1u l=0.13u
 * cmc is held at vcmref and both outputs at vcm, so on a supply ramp of under about 0.3 us the
 * sense caps leave start-up with their working charge. On slower ramps (10 to 100 us) ready
 * passes the inverter at 0.45 to 0.59 V of supply, before the bias has its final current, and it
-* does not re-arm after a dip to 0.7 V. The refresh caps then settle the common mode over about a
-* hundred cycles (the design review's slow-ramp case read 4.4 mV at cycle 105 after a 10 us ramp
-* at ss_cold). Without the precharge cmc rides up with VDD on M8's gate capacitance and the
+* does not re-arm after a dip to 0.7 V. The refresh caps then settle the common mode while the
+* supply rises (make powerup-slow read 4.4 mV at cycles 105 to 110 after a 10 us ramp at ss_cold,
+* as after a 100 ns ramp). Without the precharge cmc rides up with VDD on M8's gate capacitance and the
 * outputs start several hundred mV off. An error of cmc at release, against the level that the
 * loop settles to, comes back several times larger at the outputs (60 mV a cycle later at ff,
 * 85 C, 1.14 V, where vcmref is still 30 mV high at release), and the refresh caps remove it.

@@ -65,10 +65,14 @@ Operating conditions
    * - Load on outp and outn
      - the next 1.5-bit stage (two 100 fF units a side behind transmission gates) and two comparator inputs
 
+Inputs and references that are driven while VDD is off pass current through the PMOS switches of the input gates and of the reference switches into the unpowered supply. They must therefore not be driven before VDD comes up, or their current must be limited.
+
+At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current. On supply ramps shorter than about 0.3 us this gives the sense caps their working charge. A slower ramp releases the detector early, at 0.45 to 0.59 V of supply, and the detector does not re-arm after a dip of the supply to 0.7 V (the design review of the finished stage, R18). The refresh caps then settle the common mode while the supply rises. After a 10 us ramp the output common mode was within 20 mV of 0.6 V from 8.6 us on and 4.4 mV off at the ends of cycles 105 to 110 at ss_cold (8.4 us and 1.0 mV at ss_hot), as after the 100 ns ramp of the powerup row. These figures come from one run at each corner of the powerup_slow bench (``make powerup-slow``, transistors with the extracted array) on the circuits of commit cafc0dc, outside CI. That bench drives the references and the input through 50 ohm from the start of the ramp, as the powerup bench does.
+
 Timing
 ------
 
-The clock generator derives every phase from clk. p1 follows clk high and p2 clk low, with a non-overlap of 0.66 ns at ff_cold to 1.25 ns at ss_hot (settle bench). p1e falls ahead of p1 and sets the sampling instant, and lat rises with it, so the comparators decide on the same sample. p2d, a delayed copy of p2, engages the DAC once the comparators and the scrambler have settled (the scrambler's worst path from th to pos or neg is 0.95 ns at the kit's slow Liberty corner with 5 % derate). The residue is read when p2e falls at the end of the hold, and the next stage samples it then. A trim code written on trim[3:0] takes effect at the next p1.
+The clock generator derives every phase from clk. p1 follows clk high and p2 clk low, with a non-overlap of 0.66 ns at ff_cold to 1.25 ns at ss_hot (settle bench). p1e falls ahead of p1 and sets the sampling instant, and lat rises with it, so the comparators decide on the same sample. p2d, a delayed copy of p2, engages the DAC once the comparators and the scrambler have settled (the scrambler's worst path from th to pos or neg is 0.95 ns at the kit's slow Liberty corner with 5 % derate). The residue is read when p2e falls at the end of the hold, and the next stage samples it then. A trim code written on trim[3:0] takes effect at the next p1. Like trim[3:0], freeze is sampled on the rising edge of clk_logic at the start of p1. When it is high at an edge, the LFSR holds its state and the elements take the identity order (element k at rank k) in the cycle that the edge starts, and the first edge after freeze falls resumes the scrambling from the held state. rst_n acts at once, without the clock, and th reaches pos and neg through gates alone.
 
 Characteristics
 ---------------
@@ -164,12 +168,24 @@ Characteristics
 
 The rebuilt input is (D Vref + r) / 4 through an ideal back end, with Vref = 0.4 V and no offset or gain fitted out, against the input source sampled when p1e falls. The ramp runs with the trim at code 8. The last three digits of a figure are the simulator's, not the circuit's.
 
+The window bench reads the peak residue around the thresholds at an input 12 mV below and 12 mV above each threshold, with DEM running and the trim at code 8. The peak sits at those two inputs for any comparator within 36 mV of its threshold, and a comparator further off would already fail the comparator row's 30 mV.
+
+The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. With the 3 mV step both rows read 25.5 mV against 30 mV (design review of the finished stage, R17). The table's 24 mV comes from the CI run named above, whose bench stepped 4 mV.
+
+The bootstrap bench runs both bootstraps with the array on a 20 ps step, because the spikes at the clock edges last 30 to 90 ps and a 1 ns step reads them about 0.1 V low. The p input sits at the top of its range and the n input 0.2 V beyond it. The project's own row bootstrap_stress holds the largest gate-source, gate-drain or drain-source voltage of a bootstrap or input device at ff_cold to 1.5 V, the maximum drain-source voltage that the kit's lv MOS model files state. It read 1.315 V, and 1.48 V with the input beyond full scale, which is printed but not judged (design review of the finished stage, R16). The wider XMOP that holds this stress came after the CI run named above and moved the sampled third harmonic at ss_cold from the table's -79.4 dBc to -78.7 dBc (Design failures, "Bootstrap devices past the kit's drain-source limit").
+
+The array's own rows run on the array alone (signoff/array.toml). The row unit_error is nominal. It takes the worst DAC unit's charge against its side's feedback unit without mismatch, which only the wiring sets, and holds it to 0.03 %. The row element_spread is sampled. It takes the sigma over 30 fixed-seed mismatch samples of element 0's differential error about the three elements' mean, and read 0.051 % at tt against 0.085 %, where the kit's 0.087 % per unit predicts 0.050 %. The placement rows read the main units' positions from the GDS. The element error for a density gradient of 1 % per um reads 0 in x and in y against 0.005, and no main unit lacks a unit or dummy beside it. These figures come from runs of signoff/array.toml after the CI run named above (design review of the finished stage, R10 and R11).
+
 Gain and trim
 -------------
 
 The interstage gain error is the sum of the three residue jumps at the positive thresholds, with DEM frozen, over 3 Vref, less one. Each jump is read from one input 20 mV below and one 20 mV above its threshold, and the input's share of the step is added back with the signal gain fitted in the same run.
 
-Production trim measures the error at codes 8 and 7 at 27 C and 1.2 V, takes the step per code from the two, picks the code, and checks it. ``make trim`` runs exactly that procedure (trim/) on the stage with the extracted array at tt. Run once on this design (build/trim/run, 9.7 minutes), it read -0.262 % before trim, a step of 0.205 % per code, picked code 7 and read -0.056 % after. The trim bench runs the same code to find the code, and then measures the gain error with that code held at the four ends of the supply and temperature ranges.
+Production trim searches for the code at 27 C and 1.2 V with DEM frozen. The first run reads codes 8, 7 and 6. Each further run reads the code that the errors so far predict and its neighbour towards zero, until two adjacent codes straddle zero, and the one of the two with the smaller error is kept. We read the codes rather than extrapolate from 8 and 7, because the step from 8 to 7 is the binary trim's worst transition, where every bit changes, and it stands for the other steps only as well as the four bit weights match. Codes 8 and 7 still give the step per code that the row trim_step holds. At the trim bench's three corners the optimum lies between 7 and 6, so the first run usually ends the search.
+
+Each reading averages the residues of N cycles at every input. With the 211 uV rms of the noise estimate at tt, a reading from single cycles spreads by 0.30 %, more than one step. N is chosen so that the difference of two readings spreads by a quarter of the smallest step that trim_step allows (0.18 %), which gives 104 cycles at the worst estimate (229 uV at ss_hot). In the project's tests of the search with seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with single cycles 153 of the 200 searches stop. ngspice's devices are silent in transient, so the netlist runs read one cycle per input and print that number.
+
+``make trim`` runs exactly that procedure (trim/) on the stage with the extracted array at tt, and then reads the chosen code and both its neighbours again in a run of its own. The trim bench runs the same search. It does not depend on the supply and temperature of a run, so it is simulated once per corner, and the corner's four supply and temperature points read its result and measure the gain error with that code held at their own supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -207,9 +223,9 @@ Production trim measures the error at codes 8 and 7 at 27 C and 1.2 V, takes the
      - 0.186
      - 0.142
 
-The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5.
+The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5. The table comes from the CI run named above, in which the trim bench still took its code by extrapolation from codes 8 and 7.
 
-``make trim-check`` tests the procedure on a netlist with a known gain error: the extracted array with both feedback units made 1.0 % smaller (tests/cases/array_gain_error.py), simulated at tt. That check was run once, outside CI, on the extracted array of this design (run folder build/work/trim/make/check, not committed). The unchanged array read -0.262 % before trim and picked code 7. The changed one read +0.739 % (0.746 % expected) and picked code 12, the expected code (the optimum lies at 11.6), and read -0.118 % after trim.
+``make trim-check`` tests the procedure on a netlist with a known gain error, the extracted array with both feedback units made 1.0 % smaller (tests/cases/array_gain_error.py), trimmed at tt beside the unchanged array. Each trim reads its chosen code and both neighbours again, and the check requires the chosen code to be the measured best of the three, with no tolerance, and the error after trim to be within 0.3 %. The changed array's error at code 8 must also lie within 0.02 % of the figure expected from the unchanged one. The check was run once, outside CI, on the extracted array with chgtol=1e-13 and one cycle per input (run folder build/trim/check, not committed). The changed array read +0.740 % at code 8 and +0.950 % at 7, which extrapolates to code 12. The search went on to read +0.092 % at 11 and -0.118 % at 12 and picked 11. The check's own run read +0.309, +0.092 and -0.118 % at codes 10, 11 and 12, so 11 is the measured best, and the check passed.
 
 Noise
 -----
@@ -303,7 +319,9 @@ The stage bench runs the model on the transistors' input and with the element le
 
 The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.027 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.3 dBc from the closed form, 28.2 dB apart, and model_spurs fails as it must.
 
-Over 40 drawn sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), each trimmed as production would trim it, the median SFDR gains 2.21 dB with DEM on, against the 6 dB of the stretch row. After trim, up to half a step (0.1 %) of DAC step error is common to every element, as large as the element mismatch, and DEM spreads only the mismatch.
+The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In a run of the model bench at tt outside CI (``signoff sim``, block runs of the schematic with the extracted array) the 40 draws gave a median of 6.27 dB. One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed, sine and parameters as that run, the first 40 being the bench's own. Their median is 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
+
+After trim, up to half a step (0.1 %) of DAC step error is common to every element, and DEM spreads only the element mismatch. Over the 200 pooled draws the common error has a median of 0.056 % and the rms element mismatch one of 0.041 %. The quarter of the draws with the smallest ratio of mismatch to common error gains a median of 0.5 dB, and the quarter with the largest 14.0 dB.
 
 Scrambler
 ---------
@@ -336,7 +354,7 @@ The crossings of supply, temperature and passives that no sign-off corner reache
 Curves
 ------
 
-``make plots`` draws every curve from the records of a sign-off run (here the CI run named above) with doc/plots.py, and the array picture with layout/plot.py.
+``make plots`` draws every curve from the records of a sign-off run with doc/plots.py, and the array picture with layout/plot.py. The curves here come from the CI run named above, except the DEM spectra, which come from the model bench run at tt behind the pooled draws.
 
 .. figure:: residue_tt.png
 
@@ -368,7 +386,7 @@ Curves
 
 .. figure:: dem_spectra_tt.png
 
-   The model's output spectrum with DEM off and on for the first of the 40 drawn sets of unit errors (model).
+   The model's output spectrum with DEM off and on for the first of the 40 drawn sets of unit errors, from the model bench run at tt outside CI (model).
 
 .. figure:: array_layout.png
 

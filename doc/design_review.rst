@@ -159,8 +159,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R18
      - The start-up detector's claim held only for fast supply ramps; the datasheet lacked power sequencing and freeze timing.
      - minor
-     - The comment in circuits/cmfb.sp is corrected. The datasheet lines are not written yet.
-     - Reading. The slow-ramp powerup case was not run.
+     - The detector is unchanged, and the comment in circuits/cmfb.sp, the README and the datasheet now say that it gives the sense caps their working charge only on ramps under about 0.3 us. The datasheet states the power sequencing and that freeze is sampled on the rising edge of clk_logic.
+     - powerup_slow bench, outside CI (``make powerup-slow``): after a 10 us ramp, 4.4 mV at cycles 105 to 110 at ss_cold and 1.0 mV at ss_hot, as after the 100 ns ramp, and within 20 mV from 8.6 and 8.4 us on. The dip to 0.7 V was not run again.
    * - R19
      - The input-referred noise estimate (211 to 229 uV) is as large as the quantization noise.
      - serious

@@ -74,7 +74,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 During p1 the bottom plates of the four 200 fF units on each side track the input through transmission gates whose NMOS gates are bootstrapped (circuits/bootstrap.sp), so their resistance does not depend on the input level, and the top plates (xp, xn) are held at vcmi = 0.3 V. p1e opens the top-plate switches first, which sets the sampling instant, and lat starts the six comparators at the same moment. In p2 the fourth unit flips around the OTA, and from p2d on each DAC unit goes to VREFP/VREFN, VREFN/VREFP or VCM as the scrambler's pos and neg lines say. The residue is r = 4 vin - D Vref, read when p2e falls. The trim units sit on a bridge node behind a 3.2 fF capacitor, and a clear bit moves its unit to the other side, so the code moves the gain in both directions in 0.2 % steps (code 7 gives the jump sum closest to four here).
 
-The OTA's first stage holds its own common mode through its loads, and the switched-capacitor CMFB drives half of the second stage's PMOS sources, so the output common-mode loop has a single inversion. During p1 the OTA outputs are shorted and its first-stage outputs are equalised, with their common mode reset to the level that the sense strings hold, so no cycle remembers the previous residue. At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current, so the sense caps start with their working charge and the output common mode is within 20 mV of 0.6 V well before the tenth cycle.
+The OTA's first stage holds its own common mode through its loads, and the switched-capacitor CMFB drives half of the second stage's PMOS sources, so the output common-mode loop has a single inversion. During p1 the OTA outputs are shorted and its first-stage outputs are equalised, with their common mode reset to the level that the sense strings hold, so no cycle remembers the previous residue. At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current. On a supply ramp shorter than about 0.3 us this gives the sense caps their working charge, and the output common mode is within 20 mV of 0.6 V well before the tenth cycle. A slower ramp releases the detector early, at 0.45 to 0.59 V of supply, and the refresh caps then settle the common mode while the supply rises. After a 10 us ramp at ss_cold (`make powerup-slow`, outside CI) it was within 20 mV from 8.6 us on and 4.4 mV off at cycles 105 to 110, the same as after the 100 ns ramp.
 
 The real-number model (model/) has the stage's pins and computes the held residue from the charge equation r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset, with slewing, single-pole settling and clipping, and its sampler follows the input through the gates' time constant. Its parameters come from block runs at the corner: the capacitances from the extracted array's netlist, A, Cp and the loop's time constant from an AC run of the hold loop, the track constant, aperture and offset from a run of the input gates, and the thresholds from subadc as wired. The datasheet lists them.
 
@@ -85,8 +85,9 @@ The real-number model (model/) has the stage's pins and computes the held residu
 | stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after six warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | about 29 min (ss_hot), of which the model's block runs and the model take about 1.5 |
 | window | deck with `benches/window_post.py`: six warm-up cycles, then an input 12 mV either side of each threshold | residue_peak_pct, cm_error_mv | about 17 min |
 | settle | deck with `benches/settle_post.py`: -FS to +FS step after 0.5 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | about 6 min at 10 MHz, 9 at 20 MHz |
-| trim | command `benches/stage/trim.py` with the production procedure of trim/: jumps at codes 8 and 7 in one run at 27 C and 1.2 V with DEM frozen, which gives the gain error and the step per code, then the gain at the chosen code and the run's supply and temperature; the search runs once a corner and the corner's other points read it | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
+| trim | command `benches/stage/trim.py` with the production procedure of trim/: the search at 27 C and 1.2 V with DEM frozen (jumps at codes 8, 7 and 6, then further codes until two adjacent ones straddle zero), once a corner, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
 | powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 4 min |
+| powerup_slow | deck: the powerup bench with the supply ramped over 10 us, read at cycles 105 to 110; no row, so CI does not run it (`make powerup-slow`) | cm_time_us, cm_error_mv | 4.5 min at ss_cold |
 | sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | about 1 min |
 | bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | under 1 min |
 | array_placement (signoff/array.toml) | command `benches/array_placement.py`: main units' positions and neighbours read from the GDS | gradient_x_um, gradient_y_um, neighbours_missing | seconds |
