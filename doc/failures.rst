@@ -290,3 +290,8 @@ Truncation tolerance with the co-simulated logic
 ------------------------------------------------
 
 ngspice sets trtol to 1 in any deck with XSPICE devices, and the scrambler's d_cosim instance is one, so every stage bench runs seven times tighter truncation control than a plain analog deck. ``set xtrtol=2`` lifts that. It cut the trim bench's Newton iterations by 18 % and moved no residue of the stage ramp at tt by more than 0.011 mV, but it stopped the first window sample at tt with a time step too small 251 ns into the warm-up, and xtrtol=3 stopped the trim deck the same way. Every stage bench keeps ngspice's setting. A larger absolute current tolerance (abstol=1e-10 and 1e-9) moved the iteration count by under 1 %, so it is not used either.
+
+Maximum step that stopped the trim search
+-----------------------------------------
+
+A 2 ns maximum step ran the stage ramp at every corner and the window, settle and powerup benches, but in the CI run it stopped the trim bench's search at ff_cold (27 C, 1.2 V) with a time step too small 1.15 us into the run, and the four gain_after_trim points of that corner gave no value. The trim's decks keep ngspice's default, the 1 ns print step, as their maximum.

@@ -57,8 +57,11 @@ class FakeRun:
     def header_at(self, vdd, temp):
         return f"header at {vdd} V and {temp} C"
 
-    def deck(self, name, title, sources, tstop_ns, step_ns, measures=(), options="", header=None):
+    def deck(self, name, title, sources, tstop_ns, step_ns, measures=(), options="", header=None,
+             max_step_ns=None):
         self.decks[name] = (title, header, sources, tstop_ns)
+        self.max_steps = getattr(self, "max_steps", {})
+        self.max_steps[name] = max_step_ns
         return name
 
     def simulate(self, deck):
@@ -563,3 +566,10 @@ def test_extracted_order_of_sizes():
 def test_netlist_without_one_clear_feedback_unit_a_side_fails(netlist):
     with pytest.raises(ValueError):
         generator.change_feedback(netlist, -1.0)
+
+
+def test_trim_decks_keep_the_1_ns_maximum_step():
+    stage = FakeRun(linear(-0.26, 0.205))
+    procedure.search(stage)
+    procedure.gain_error(stage, "gain", 7, 1.2)
+    assert stage.max_steps and set(stage.max_steps.values()) == {1}

@@ -25,6 +25,9 @@ OFFSET = 0.02
 THRESHOLDS = [0.05, 0.15, 0.25]
 # code change in the hold phase before a group, so that clk_logic registers it at the group's p1
 CHANGE_NS = 60
+# A 2 ns maximum step, as the other stage benches take, stopped the search at ff_cold with a
+# time step too small, so the trim's decks keep the 1 ns print step as their maximum.
+MAX_STEP_NS = 1
 # limit of the gain_after_trim row, which the check at 27 C must meet too
 AFTER_LIMIT_PCT = 0.3
 
@@ -144,7 +147,7 @@ def measure(run, name, codes, vdd, header, cycles=SIMULATOR_CYCLES):
     sources += common.control_sources(vdd, steps, freeze=True, release_ns=2 * period + 20)
     title = (f"trim jumps at code{'s' if len(codes) > 1 else ''} {' '.join(map(str, codes))}, "
              f"{cycles} cycle{'s' if cycles > 1 else ''} per input")
-    deck = run.deck(name, title, sources, tstop, 1, header=header)
+    deck = run.deck(name, title, sources, tstop, 1, header=header, max_step_ns=MAX_STEP_NS)
     run.simulate(deck)
     try:
         table = run.table(name)

@@ -59,7 +59,8 @@ class Run:
         path.write_text(self.header_text_at(vdd, temp))
         return path
 
-    def deck(self, name, title, sources, tstop_ns, step_ns, measures=(), options="", header=None):
+    def deck(self, name, title, sources, tstop_ns, step_ns, measures=(), options="", header=None,
+             max_step_ns=MAX_STEP_NS):
         """Writes NAME.sp: header, cells, the stage, its fixture, the given sources and a run."""
         link = self.folder / MODEL.name
         if not link.exists():
@@ -75,7 +76,7 @@ class Run:
             clock_source(self.fs_mhz),
             *sources,
             f".options {options or OPTIONS}",
-            f".tran {step_ns}n {tstop_ns}n 0 {MAX_STEP_NS}n uic",
+            f".tran {step_ns}n {tstop_ns}n 0 {max_step_ns}n uic",
             ".save " + " ".join(f"v({node})" for node in SAVED) + " i(vdd) i(vrp) i(vrn)",
             ".control",
             "run",
