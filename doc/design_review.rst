@@ -169,8 +169,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R20
      - CI took 271 to 344 CPU minutes.
      - serious
-     - Charge tolerance, shorter warm-ups and a cheaper comparators bench.
-     - Open: the ratio to one stage bench run is still above 7 (see the closing figures of the CI run).
+     - Charge tolerance and a 2 ns maximum step in the stage-level benches, shorter warm-ups, the trim search once a corner, the window read at the inputs next to each threshold, a coarse and a fine pass in the comparators bench, and trapezoidal steps in the model's block runs.
+     - .ci/run on a clean clone of de150d9: 67.1 CPU minutes, 6.1 times the 657 s of one stage bench run at tt of 782669b on the same machine. The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
    * - B1
      - Scaling the OTA current by switched mirror legs breaks its replicas: the loads and M5 go into triode at four times the current, and cmc falls under the level where M6 leaves saturation at ss_hot.
      - serious
@@ -195,4 +195,4 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The named levers could not bring CI under 200 CPU minutes, and the mode rows at every corner would add more.
      - serious
      - The trim search runs once a corner, the window bench reads the inputs next to each threshold, the stage benches take a 2 ns maximum step and shorter warm-ups, settle and powerup a larger charge tolerance, the model's block runs trapezoidal steps. New rows run at their binding corners.
-     - The CI run's CPU time against one stage run (R20).
+     - The CI run's CPU time against one stage run (R20): 6.1.

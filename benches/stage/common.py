@@ -20,7 +20,7 @@ MODEL = ROOT / "build/logic/dem_scrambler_cosim.vvp"
 OPTIONS = "method=trap reltol=1e-3 chgtol=5e-14"
 # Without a maximum step ngspice takes the 1 ns print step as one, and a third of each cycle's time
 # points fall in the quiet stretches between the clock edges. A 2 ns maximum cuts the Newton
-# iterations by about 8 % and moved no settled residue by more than 0.003 mV.
+# iterations of the ramp at tt by 9 % and moved none of its residues by more than 0.012 mV.
 MAX_STEP_NS = 2
 # Stepped inputs move this far into a cycle, after p2e has fallen and the previous residue is
 # read, so that their edge does not couple into a residue at its read instant.

@@ -11,23 +11,23 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit 5f7229a (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents and the datasheet's plot script, which no row reads. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit de150d9 (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents, comments and the curves drawn from that run's records. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
 | ramp_typical (rebuilt input error, 100-cycle ramp) | 0.1 % FS | 0.030 % FS at tt | transistors, extracted array |
 | ramp_corners | 0.2 % FS | 0.033 % FS at ss_hot | transistors, extracted array |
 | power | 4 mW | 0.78 mW at tt | transistors, extracted array |
-| residue_mismatch (peak residue around the thresholds, 3 mismatch samples) | 100 % of Vref | 63.6 % at tt | transistors, extracted array |
-| settling (full-scale step) | 0.1 % FS | 0.0017 % FS at ss_cold | transistors, extracted array |
-| gain_after_trim (27 C code held at 0 and 85 C, 1.14 and 1.26 V) | 0.3 % | 0.19 % at ff_cold, 85 C, 1.14 V | transistors, extracted array |
+| residue_mismatch (peak residue around the thresholds, 3 mismatch samples) | 100 % of Vref | 63.9 % at tt | transistors, extracted array |
+| settling (full-scale step) | 0.1 % FS | 0.0025 % FS at ss_hot | transistors, extracted array |
+| gain_after_trim (27 C code held at 0 and 85 C, 1.14 and 1.26 V) | 0.3 % | 0.184 % at ff_cold, 85 C, 1.14 V | transistors, extracted array |
 | phase_margin | 60 deg | 75.3 deg at ff_cold | transistors, extracted array |
 | cm_phase_margin | 60 deg | 78.9 deg at ss_cold | transistors, extracted array |
 | startup_time | 10 us | 1.07 us at ss_hot | schematic |
 | startup_current | 1 uA | 8.0 uA at ss_cold | schematic |
-| comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 24 mV | schematic |
+| comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 25.5 mV at tt and ss_cold | schematic |
 | model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.021 % FS at ss_hot | model against transistors, extracted array |
-| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.027 dB | model |
+| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.028 dB | model |
 | scrambler_bench, scrambler_reset (one LFSR period) | 0 | 0, 0 | RTL, Icarus |
 | permutation_balance (one LFSR period) | 1 % | 0.113 % | RTL, Icarus |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns | 0.049 ns, 0.151 ns | routed scrambler, OpenROAD |
@@ -39,8 +39,8 @@ The project adds rows of its own, from its design review and its crossings:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| sampling_hd3 (third harmonic of the sampled values near Nyquist) | -70 dBc | -79.4 dBc at ss_cold | transistors, extracted array |
-| trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.204 to 0.208 % at tt, ss_hot and ff_cold | transistors, extracted array |
+| sampling_hd3 (third harmonic of the sampled values near Nyquist) | -70 dBc | -78.5 dBc at ss_cold | transistors, extracted array |
+| trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.203 to 0.207 % at ss_hot, tt and ff_cold | transistors, extracted array |
 | powerup_common_mode (output common mode, cycles 10 to 15 after a supply ramp) | 20 mV | 4.4 mV at ss_cold | transistors, extracted array |
 | phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 67.5 deg at 1.26 V | transistors, extracted array |
 | unit_error (signoff/array.toml: worst DAC unit charge against the feedback unit, without mismatch, systematic) | 0.03 % | 0.015 % at ff_hot | extracted array, tt, ss_cold and ff_hot |
@@ -64,7 +64,7 @@ Pass the project's own tests:
 
     make test
 
-`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of that commit with an empty HOME took 344 CPU minutes (342.5 user, 1.6 system) and 49 minutes of wall time on eight cores of the machine that made the figures above, more than twice the 150 CPU minutes that CI aims at. That machine ran an unchanged 14-cycle stage deck about 3.4 times slower than the one of earlier runs, where the same CI is estimated (from that one deck, not measured) at about 100 CPU minutes. The bench times below are from the slower machine.
+`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of de150d9 with an empty HOME took 67.1 CPU minutes (66.3 user, 0.8 system) and 11.8 minutes of wall time on eight cores. One run of the stage bench at tt of commit 782669b, timed once on the same machine, took 657 s, so CI costs 6.1 such runs, under the 7 that lets a two-core machine finish within CI's two hours. The bench times below are the CPU times of single runs in that CI run, read per ngspice process.
 
 ## Tools
 
@@ -80,31 +80,31 @@ The real-number model (model/) has the stage's pins and computes the held residu
 
 ## Benches
 
-| Bench | Kind | Prints | Time of one run (one thread, `signoff sim` on the slower machine below) |
+| Bench | Kind | Prints | CPU time of one run in CI |
 |---|---|---|---|
-| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after six warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | about 29 min (ss_hot), of which the model's block runs and the model take about 1.5 |
-| window | deck with `benches/window_post.py`: six warm-up cycles, then an input 12 mV either side of each threshold | residue_peak_pct, cm_error_mv | about 17 min |
-| settle | deck with `benches/settle_post.py`: -FS to +FS step after 0.5 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | about 6 min at 10 MHz, 9 at 20 MHz |
-| trim | command `benches/stage/trim.py` with the production procedure of trim/: the search at 27 C and 1.2 V with DEM frozen (jumps at codes 8, 7 and 6, then further codes until two adjacent ones straddle zero), once a corner, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | about 7.5 min |
-| powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 4 min |
-| powerup_slow | deck: the powerup bench with the supply ramped over 10 us, read at cycles 105 to 110; no row, so CI does not run it (`make powerup-slow`) | cm_time_us, cm_error_mv | 4.5 min at ss_cold |
-| sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | about 1 min |
-| bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | under 1 min |
+| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after six warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | 6.1 to 6.4 min, of which the model's block runs take 17 to 24 s |
+| window | deck with `benches/window_post.py`: six warm-up cycles, then an input 12 mV either side of each threshold | residue_peak_pct, cm_error_mv | about 1 min |
+| settle | deck with `benches/settle_post.py`: -FS to +FS step after 0.5 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | 35 s at 10 MHz, 54 s at 20 MHz |
+| trim | command `benches/stage/trim.py` with the production procedure of trim/: the search at 27 C and 1.2 V with DEM frozen (jumps at codes 8, 7 and 6, then further codes until two adjacent ones straddle zero), once a corner, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | 50 s, and 1.5 min for the search once a corner |
+| powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 1 min |
+| powerup_slow | deck: the powerup bench with the supply ramped over 10 us, read at cycles 105 to 110; no row, so CI does not run it (`make powerup-slow`) | cm_time_us, cm_error_mv | 4.5 min at ss_cold (outside CI, `/usr/bin/time`) |
+| sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | 55 s |
+| bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | 54 s |
 | array_placement (signoff/array.toml) | command `benches/array_placement.py`: main units' positions and neighbours read from the GDS | gradient_x_um, gradient_y_um, neighbours_missing | seconds |
-| loop | deck: hold-phase AC loop gain, differential and common mode, with the array in its hold state | pm_deg, cm_pm_deg, dc_gain_db, ugf_mhz | 8 s |
-| startup | deck: supply ramp from 0 V with every node discharged | time_us, iref_ua | 3 s |
-| comparators | deck: ladder and six comparators, each threshold found to 3 mV by a coarse pass of 9 cycles and a fine pass of 3, or by all 27 levels when the passes disagree | threshold_error_mv | about 7 s |
-| logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | 8 s |
-| model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | about 5.5 min |
-| flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | about 4 min |
-| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate) | 3 s |
+| loop | deck: hold-phase AC loop gain, differential and common mode, with the array in its hold state | pm_deg, cm_pm_deg, dc_gain_db, ugf_mhz | under 1 s |
+| startup | deck: supply ramp from 0 V with every node discharged | time_us, iref_ua | under 1 s |
+| comparators | deck: ladder and six comparators, each threshold found to 3 mV by a coarse pass of 9 cycles and a fine pass of 3, or by all 27 levels when the passes disagree | threshold_error_mv | 3.5 to 11.5 s; the five of 60 samples that read every level take 10 to 11.5 s |
+| logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | not read (no ngspice) |
+| model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | 46 s of ngspice, then the model in Icarus |
+| flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | not read (no ngspice) |
+| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate) | not run by CI |
 | array_units (signoff/array.toml) | deck: AC charge of each unit through the extracted array's own switches | unit_error_pct, feedback_ff | 30 s for the whole configuration, DRC, LVS and extraction included |
 
 Every stage bench (stage, window, settle, trim, powerup) checks the output common mode at each residue it reads and fails when it is more than 20 mV from 0.6 V. Stepped inputs move 10 ns into their cycle, after the previous residue has been read.
 
 `tests/cases/` also holds check decks that were run while designing and that CI does not run: the clock generator's timing, the array's gain and trim step with a stand-in amplifier, and the comparator's decision time with 1 mV overdrive.
 
-The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost. The stage, trim and window benches also take chgtol=5e-14, which cut the ramp's time points at tt by a third and moved no residue by more than 0.012 mV. Settle and powerup take chgtol=3e-14, which cut their Newton iterations by a quarter. The stage-level decks run a 2 ns maximum step. Without one, ngspice takes the 1 ns print step as the maximum, and a third of each cycle's time points fall between the clock edges. The 2 ns step cut the ramp's iterations at tt by 9 % and moved no residue by more than 0.012 mV. The model's block runs of the input gates and of subadc run trapezoidal steps at reltol=1e-3 in place of gear at 1e-4, at a third of the cost. That moved model_spurs from 0.027 to 0.028 dB, and together with the ramp's shorter warm-up and its maximum step it moved model_agreement at tt from 0.0156 to 0.0146 % FS.
+The stage benches ramp the supply from 0 V with every node discharged, because the summing nodes and bridge nodes have no DC path and the operating point does not converge. They run trapezoidal steps at ngspice's default tolerance, which moved no residue by more than 0.02 mV against gear at reltol = 1e-4 at a third of the cost. The stage, trim and window benches also take chgtol=5e-14, which cut the ramp's time points at tt by a third and moved no residue by more than 0.012 mV. Settle and powerup take chgtol=3e-14, which cut their Newton iterations by a quarter. The stage, window, settle, powerup and sampling decks run a 2 ns maximum step. The trim's decks keep 1 ns, because 2 ns stopped the search at ff_cold. Without one, ngspice takes the 1 ns print step as the maximum, and a third of each cycle's time points fall between the clock edges. The 2 ns step cut the ramp's iterations at tt by 9 % and moved no residue by more than 0.012 mV. The model's block runs of the input gates and of subadc run trapezoidal steps at reltol=1e-3 in place of gear at 1e-4, at a third of the cost. That moved model_spurs from 0.027 to 0.028 dB, and together with the ramp's shorter warm-up and its maximum step it moved model_agreement at tt from 0.0156 to 0.0146 % FS.
 
 CPU time is what CI spends most carefully, so the stage-level benches simulate no cycle that a figure does not need. The trim bench's search at 27 C and 1.2 V does not depend on the point of the supply and temperature grid that a run holds, so the first run at a corner simulates it in a folder beside the run folders, named by a digest of the header and every file its decks read, and the corner's other runs wait for it and read its result. The window bench reads an input 12 mV either side of each threshold, where the peak residue sits for any comparator within 36 mV of its threshold.
 
