@@ -5,7 +5,7 @@ Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
 
-Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 5f7229a, the run that CI repeats (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit de150d9, the run that CI repeats (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
 
 Pins
 ----
@@ -72,7 +72,7 @@ At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm un
 Timing
 ------
 
-The clock generator derives every phase from clk. p1 follows clk high and p2 clk low, with a non-overlap of 0.66 ns at ff_cold to 1.25 ns at ss_hot (settle bench). p1e falls ahead of p1 and sets the sampling instant, and lat rises with it, so the comparators decide on the same sample. p2d, a delayed copy of p2, engages the DAC once the comparators and the scrambler have settled (the scrambler's worst path from th to pos or neg is 0.95 ns at the kit's slow Liberty corner with 5 % derate). The residue is read when p2e falls at the end of the hold, and the next stage samples it then. A trim code written on trim[3:0] takes effect at the next p1. Like trim[3:0], freeze is sampled on the rising edge of clk_logic at the start of p1. When it is high at an edge, the LFSR holds its state and the elements take the identity order (element k at rank k) in the cycle that the edge starts, and the first edge after freeze falls resumes the scrambling from the held state. rst_n acts at once, without the clock, and th reaches pos and neg through gates alone.
+The clock generator derives every phase from clk. p1 follows clk high and p2 clk low, with a non-overlap of 0.67 ns at ff_cold to 1.26 ns at ss_hot (settle bench). p1e falls ahead of p1 and sets the sampling instant, and lat rises with it, so the comparators decide on the same sample. p2d, a delayed copy of p2, engages the DAC once the comparators and the scrambler have settled (the scrambler's worst path from th to pos or neg is 0.95 ns at the kit's slow Liberty corner with 5 % derate). The residue is read when p2e falls at the end of the hold, and the next stage samples it then. A trim code written on trim[3:0] takes effect at the next p1. Like trim[3:0], freeze is sampled on the rising edge of clk_logic at the start of p1. When it is high at an edge, the LFSR holds its state and the elements take the identity order (element k at rank k) in the cycle that the edge starts, and the first edge after freeze falls resumes the scrambling from the held state. rst_n acts at once, without the clock, and th reaches pos and neg through gates alone.
 
 Characteristics
 ---------------
@@ -91,28 +91,28 @@ Characteristics
      - 0.1 at tt, 0.2 at every corner
      - transistors, extracted array
    * - Residue settling error after a full-scale step (% FS)
-     - 0.0007
-     - 0.0017 (ss_cold)
+     - 0.00042
+     - 0.0025 (ss_hot)
      - 0.1
      - transistors, extracted array
    * - The same at 20 MS/s (% FS)
-     - 0.0049
+     - 0.0025
      - 0.028 (ss_hot)
      - 0.1 (stretch)
      - transistors, extracted array
    * - Gain error after trim, 27 C code held over 1.14 to 1.26 V and 0 to 85 C (%)
-     - 0.11 (85 C, 1.14 V)
-     - 0.19 (ff_cold, 85 C, 1.14 V)
+     - 0.109 (85 C, 1.14 V)
+     - 0.184 (ff_cold, 85 C, 1.14 V)
      - 0.3
      - transistors, extracted array
    * - Trim step at 27 C and 1.2 V (% per code)
-     - 0.205
-     - 0.204 to 0.208 (ss_hot, ff_cold)
+     - 0.2052
+     - 0.2025 to 0.2072 (ss_hot, ff_cold)
      - 0.18 to 0.22 (own row)
      - transistors, extracted array
    * - Differential phase margin in hold (deg)
      - 76.8
-     - 75.3 (ff_cold); 67.5 at ff, 85 C, 1.26 V
+     - 75.3 (ff_cold); 67.5 at ff, 85 C, 1.26 V (own row)
      - 60
      - transistors, extracted array
    * - Common-mode phase margin in hold (deg)
@@ -126,9 +126,14 @@ Characteristics
      - 74 (design target)
      - transistors, extracted array
    * - Third harmonic of the sampled input near Nyquist (dBc)
-     - -84.1
-     - -79.4 (ss_cold)
+     - -84.2
+     - -78.5 (ss_cold)
      - -70 (own row)
+     - transistors, extracted array
+   * - Largest voltage across a bootstrap or input device, input at the top of its range (V)
+     -
+     - 1.315 (ff_cold)
+     - 1.5 (own row)
      - transistors, extracted array
    * - Output common mode, cycles 10 to 15 after a supply ramp (mV from 0.6 V)
      - 1.0
@@ -136,19 +141,29 @@ Characteristics
      - 20 (own row)
      - transistors, extracted array
    * - Peak residue around the thresholds, 3 mismatch samples (% of Vref)
-     - 63.6
+     - 63.9
      -
      - 100
      - transistors, extracted array
    * - Worst comparator threshold error, 20 mismatch samples (mV)
-     - 24
-     - 24 (ss_cold)
+     - 25.5
+     - 25.5 (ss_cold)
      - 30
+     - schematic
+   * - The same at ss_hot, 20 mismatch samples (mV)
+     -
+     - 25.5 (ss_hot)
+     - 30 (own row)
      - schematic
    * - Bias start-up time from a supply ramp (us)
      - 0.98
      - 1.07 (ss_hot)
      - 10
+     - schematic
+   * - Bias reference current at the end of start-up (uA)
+     - 10.8
+     - 8.0 (ss_cold)
+     - at least 1
      - schematic
    * - Power at 10 MS/s (mW)
      - 0.78
@@ -159,29 +174,44 @@ Characteristics
      - 211
      - 229 (ss_hot)
      - none
-     - .noise and kT/C, extracted array
+     - .noise and kT/C, extracted array, commit 5f7229a outside CI
    * - Worst DAC unit charge against the feedback unit (%)
      - 0.014
      - 0.015 (ff, 85 C, 1.26 V)
-     - 0.1 (own row)
+     - 0.03 (own row)
      - extracted array alone
+   * - Sigma of element 0's error about the three elements' mean, 30 mismatch samples (%)
+     - 0.051
+     -
+     - 0.085 (own row)
+     - extracted array alone
+   * - Element error for a density gradient of 1 % per um, in x and in y (%)
+     - 0
+     - 0 (every corner)
+     - 0.005 (own row)
+     - drawn array, positions from the GDS
+   * - Main units lacking a unit or dummy beside them
+     - 0
+     - 0 (every corner)
+     - 0 (own row)
+     - drawn array, positions from the GDS
 
 The rebuilt input is (D Vref + r) / 4 through an ideal back end, with Vref = 0.4 V and no offset or gain fitted out, against the input source sampled when p1e falls. The ramp runs with the trim at code 8. The last three digits of a figure are the simulator's, not the circuit's.
 
 The window bench reads the peak residue around the thresholds at an input 12 mV below and 12 mV above each threshold, with DEM running and the trim at code 8. The peak sits at those two inputs for any comparator within 36 mV of its threshold, and a comparator further off would already fail the comparator row's 30 mV.
 
-The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. With the 3 mV step both rows read 25.5 mV against 30 mV (design review of the finished stage, R17). The table's 24 mV comes from the CI run named above, whose bench stepped 4 mV.
+The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. Both rows read 25.5 mV against 30 mV, at tt, ss_cold and ss_hot alike (design review of the finished stage, R17).
 
-The bootstrap bench runs both bootstraps with the array on a 20 ps step, because the spikes at the clock edges last 30 to 90 ps and a 1 ns step reads them about 0.1 V low. The p input sits at the top of its range and the n input 0.2 V beyond it. The project's own row bootstrap_stress holds the largest gate-source, gate-drain or drain-source voltage of a bootstrap or input device at ff_cold to 1.5 V, the maximum drain-source voltage that the kit's lv MOS model files state. It read 1.315 V, and 1.48 V with the input beyond full scale, which is printed but not judged (design review of the finished stage, R16). The wider XMOP that holds this stress came after the CI run named above and moved the sampled third harmonic at ss_cold from the table's -79.4 dBc to -78.7 dBc (Design failures, "Bootstrap devices past the kit's drain-source limit").
+The bootstrap bench runs both bootstraps with the array on a 20 ps step, because the spikes at the clock edges last 30 to 90 ps and a 1 ns step reads them about 0.1 V low. The p input sits at the top of its range and the n input 0.2 V beyond it. The project's own row bootstrap_stress holds the largest gate-source, gate-drain or drain-source voltage of a bootstrap or input device at ff_cold to 1.5 V, the maximum drain-source voltage that the kit's lv MOS model files state. It read 1.315 V, and 1.48 V with the input beyond full scale, which is printed but not judged (design review of the finished stage, R16). XMOP was widened to hold this stress, which took 14 mV from the gate drive at the top of the range and 0.7 dB from the sampled third harmonic at ss_cold (Design failures, "Bootstrap devices past the kit's drain-source limit").
 
-The array's own rows run on the array alone (signoff/array.toml). The row unit_error is nominal. It takes the worst DAC unit's charge against its side's feedback unit without mismatch, which only the wiring sets, and holds it to 0.03 %. The row element_spread is sampled. It takes the sigma over 30 fixed-seed mismatch samples of element 0's differential error about the three elements' mean, and read 0.051 % at tt against 0.085 %, where the kit's 0.087 % per unit predicts 0.050 %. The placement rows read the main units' positions from the GDS. The element error for a density gradient of 1 % per um reads 0 in x and in y against 0.005, and no main unit lacks a unit or dummy beside it. These figures come from runs of signoff/array.toml after the CI run named above (design review of the finished stage, R10 and R11).
+The array's own rows run on the array alone (signoff/array.toml). The row unit_error is nominal. It takes the worst DAC unit's charge against its side's feedback unit without mismatch, which only the wiring sets, and holds it to 0.03 %. The row element_spread is sampled. It takes the sigma over 30 fixed-seed mismatch samples of element 0's differential error about the three elements' mean, and read 0.051 % at tt against 0.085 %, where the kit's 0.087 % per unit predicts 0.050 %. The placement rows read the main units' positions from the GDS. The element error for a density gradient of 1 % per um reads 0 in x and in y against 0.005, and no main unit lacks a unit or dummy beside it (design review of the finished stage, R10 and R11).
 
 Gain and trim
 -------------
 
 The interstage gain error is the sum of the three residue jumps at the positive thresholds, with DEM frozen, over 3 Vref, less one. Each jump is read from one input 20 mV below and one 20 mV above its threshold, and the input's share of the step is added back with the signal gain fitted in the same run.
 
-Production trim searches for the code at 27 C and 1.2 V with DEM frozen. The first run reads codes 8, 7 and 6. Each further run reads the code that the errors so far predict and its neighbour towards zero, until two adjacent codes straddle zero, and the one of the two with the smaller error is kept. We read the codes rather than extrapolate from 8 and 7, because the step from 8 to 7 is the binary trim's worst transition, where every bit changes, and it stands for the other steps only as well as the four bit weights match. Codes 8 and 7 still give the step per code that the row trim_step holds. At the trim bench's three corners the optimum lies between 7 and 6, so the first run usually ends the search.
+Production trim searches for the code at 27 C and 1.2 V with DEM frozen. The first run reads codes 8, 7 and 6. Each further run reads the code that the errors so far predict and its neighbour towards zero, until two adjacent codes straddle zero, and the one of the two with the smaller error is kept. We read the codes rather than extrapolate from 8 and 7, because the step from 8 to 7 is the binary trim's worst transition, where every bit changes, and it stands for the other steps only as well as the four bit weights match. Codes 8 and 7 still give the step per code that the row trim_step holds. At the trim bench's three corners the optimum lies between 7 and 6, so the first run ends the search.
 
 Each reading averages the residues of N cycles at every input. With the 211 uV rms of the noise estimate at tt, a reading from single cycles spreads by 0.30 %, more than one step. N is chosen so that the difference of two readings spreads by a quarter of the smallest step that trim_step allows (0.18 %), which gives 104 cycles at the worst estimate (229 uV at ss_hot). In the project's tests of the search with seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with single cycles 153 of the 200 searches stop. ngspice's devices are silent in transient, so the netlist runs read one cycle per input and print that number.
 
@@ -199,31 +229,31 @@ Each reading averages the residues of N cycles at every input. With the 211 uV r
      - After, 85 C 1.14 V
      - After, 85 C 1.26 V
    * - tt
-     - -0.262
-     - 0.205
+     - -0.261
+     - 0.2052
      - 7
      - 0.059
-     - 0.041
+     - 0.040
      - 0.109
      - 0.080
    * - ss_hot
-     - -0.243
-     - 0.204
+     - -0.241
+     - 0.2025
      - 7
-     - 0.036
-     - 0.035
+     - 0.037
+     - 0.033
      - 0.063
-     - 0.050
+     - 0.049
    * - ff_cold
      - -0.287
-     - 0.208
+     - 0.2072
      - 7
      - 0.084
      - 0.056
-     - 0.186
+     - 0.184
      - 0.142
 
-The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5. The table comes from the CI run named above, in which the trim bench still took its code by extrapolation from codes 8 and 7.
+The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5. In the CI run every process read a negative error at code 7 and a positive one at code 6, so the first run of the search ended it, and code 7 had the smaller error.
 
 ``make trim-check`` tests the procedure on a netlist with a known gain error, the extracted array with both feedback units made 1.0 % smaller (tests/cases/array_gain_error.py), trimmed at tt beside the unchanged array. Each trim reads its chosen code and both neighbours again, and the check requires the chosen code to be the measured best of the three, with no tolerance, and the error after trim to be within 0.3 %. The changed array's error at code 8 must also lie within 0.02 % of the figure expected from the unchanged one. The check was run once, outside CI, on the extracted array with chgtol=1e-13 and one cycle per input (run folder build/trim/check, not committed). The changed array read +0.740 % at code 8 and +0.950 % at 7, which extrapolates to code 12. The search went on to read +0.092 % at 11 and -0.118 % at 12 and picked 11. The check's own run read +0.309, +0.092 and -0.118 % at codes 10, 11 and 12, so 11 is the measured best, and the check passed.
 
@@ -266,7 +296,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 217
      - 210
 
-The noise bench has no row, so ``signoff run`` does not run it, and CI does not either. These figures come from ``signoff sim`` of the noise bench at each corner on the same commit, outside CI, with the schematic OTA, CMFB and bias and the extracted array.
+The noise bench has no row, so ``signoff run`` does not run it, and CI does not either. These figures come from ``signoff sim`` of the noise bench at each corner on commit 5f7229a, outside CI, with the schematic OTA, CMFB and bias and the extracted array.
 
 About 85 % of the OTA's output noise power lies between 10 MHz and 1 GHz. The input pair gives 41 % of it, the first-stage loads 18 %, the second stage 23 % and the Miller zero resistors 4 % (tt). The total is above the 150 uV that the plan's OTA budget aimed at, and close to the 225 uV of 10-bit quantization noise. No row of the specification holds the noise.
 
@@ -309,17 +339,17 @@ Cp comes out near 1.7 pF at tt, far above the netlist's capacitance on the summi
      - ff_cold
      - Limit
    * - Model residue against the transistors, worst of 100 ramp cycles (% FS)
-     - 0.014
-     - 0.021
-     - 0.013
      - 0.015
+     - 0.021
+     - 0.015
+     - 0.013
      - 0.1
 
 The stage bench runs the model on the transistors' input and with the element levels that the transistors applied in each cycle, so a sample that lies within a millivolt of a threshold cannot be decided differently by the two.
 
-The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.027 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.3 dBc from the closed form, 28.2 dB apart, and model_spurs fails as it must.
+The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.028 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.3 dBc from the closed form, 28.2 dB apart, and model_spurs fails as it must.
 
-The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In a run of the model bench at tt outside CI (``signoff sim``, block runs of the schematic with the extracted array) the 40 draws gave a median of 6.27 dB. One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed, sine and parameters as that run, the first 40 being the bench's own. Their median is 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
+The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In the CI run the 40 draws gave a median of 6.27 dB, as they did in an earlier run of the model bench at tt outside CI (``signoff sim``, block runs of the schematic with the extracted array). One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed, sine and parameters as that earlier run, the first 40 being the bench's own. Their median is 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
 
 After trim, up to half a step (0.1 %) of DAC step error is common to every element, and DEM spreads only the element mismatch. Over the 200 pooled draws the common error has a median of 0.056 % and the rms element mismatch one of 0.041 %. The quarter of the draws with the smallest ratio of mismatch to common error gains a median of 0.5 dB, and the quarter with the largest 14.0 dB.
 
@@ -349,12 +379,12 @@ The kit's slow Liberty is characterised at 1.08 V and 125 C, beyond the stage's 
 Crossings
 ---------
 
-The crossings of supply, temperature and passives that no sign-off corner reaches are given in the crossings document. Every block holds its rows there, except that the OTA's DC gain falls to 70.2 dB at ff, 85 C and 1.14 V, below the plan's 74 dB target, and the gain after trim, which that target protects, reads 0.19 % there against 0.3 %.
+The crossings of supply, temperature and passives that no sign-off corner reaches are given in the crossings document. Every block holds its rows there, except that the OTA's DC gain falls to 70.2 dB at ff, 85 C and 1.14 V, below the plan's 74 dB target, and the gain after trim, which that target protects, reads 0.184 % there in the CI run against 0.3 %.
 
 Curves
 ------
 
-``make plots`` draws every curve from the records of a sign-off run with doc/plots.py, and the array picture with layout/plot.py. The curves here come from the CI run named above, except the DEM spectra, which come from the model bench run at tt behind the pooled draws.
+``make plots`` draws every curve from the records of a sign-off run with doc/plots.py, and the array picture with layout/plot.py. The curves here come from the CI run named above.
 
 .. figure:: residue_tt.png
 
@@ -374,7 +404,7 @@ Curves
 
 .. figure:: comparators.png
 
-   Each comparator's signed threshold error in each of the 20 mismatch samples at tt and at ss_cold (schematic).
+   Each comparator's signed threshold error in each of the 20 mismatch samples at tt, ss_cold and ss_hot (schematic).
 
 .. figure:: sampling_tt.png
 
@@ -386,7 +416,7 @@ Curves
 
 .. figure:: dem_spectra_tt.png
 
-   The model's output spectrum with DEM off and on for the first of the 40 drawn sets of unit errors, from the model bench run at tt outside CI (model).
+   The model's output spectrum with DEM off and on for the first of the 40 drawn sets of unit errors, from the model bench at tt (model).
 
 .. figure:: array_layout.png
 
