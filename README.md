@@ -64,7 +64,7 @@ Pass the project's own tests:
 
     make test
 
-`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of de150d9 with an empty HOME took 67.1 CPU minutes (66.3 user, 0.8 system) and 11.8 minutes of wall time on eight cores. One run of the stage bench at tt of commit 782669b, timed once on the same machine, took 657 s, so CI costs 6.1 such runs, under the 7 that lets a two-core machine finish within CI's two hours. The bench times below are the CPU times of single runs in that CI run, read per ngspice process.
+`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of de150d9 with an empty HOME took 67.1 CPU minutes (66.3 user, 0.8 system) and 11.8 minutes of wall time on eight cores. One run of the stage bench at tt of commit 782669b, timed once on the same machine, took 657 s, so CI costs 6.1 such runs, under the 7 that lets a two-core machine finish within CI's two hours. This machine's speed varies from hour to hour: a later clean-clone run of 5181757, whose code is the same, took 91.7 CPU minutes, and the same stage run at tt of 782669b, timed again straight after it, took 951 s, again a ratio under 7 (5.8). The bench times below are the CPU times of single runs in that CI run, read per ngspice process.
 
 ## Tools
 
