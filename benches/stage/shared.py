@@ -25,15 +25,15 @@ def digest(header_text, files, extra=()):
     signoff's header names its supply and temperature in a comment line, which the decks ignore.
     A missing file raises OSError.
     """
-    digest = hashlib.sha256()
+    hashed = hashlib.sha256()
     for line in header_text.splitlines():
         if line.strip() and not line.lstrip().startswith("*"):
-            digest.update(line.strip().encode() + b"\n")
+            hashed.update(line.strip().encode() + b"\n")
     for path in files:
-        digest.update(b"\0file\0" + Path(path).read_bytes())
+        hashed.update(b"\0file\0" + Path(path).read_bytes())
     for item in extra:
-        digest.update(b"\0item\0" + str(item).encode())
-    return digest.hexdigest()[:16]
+        hashed.update(b"\0item\0" + str(item).encode())
+    return hashed.hexdigest()[:16]
 
 
 def once(folder, compute):

@@ -22,7 +22,7 @@ def search_folder(run):
     """Folder of the search at this corner, beside the run folders, named by its inputs' digest."""
     header = run.header_text_at(procedure.SEARCH_VDD, procedure.SEARCH_TEMP)
     try:
-        key = shared.digest(header, [run.netlist, common.MODEL, *SOURCES], [run.fs_mhz, common.OPTIONS])
+        key = shared.digest(header, [run.netlist, common.MODEL, *SOURCES], [run.fs_mhz])
     except OSError as error:
         sys.exit(f"trim: {error}")
     return run.folder.parent / f"search_{key}"
