@@ -11,7 +11,7 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit de150d9 (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits changed only documents, comments and the curves drawn from that run's records. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit de150d9 (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. A clean clone of a8d7c36, which changed only documents, comments, the curves drawn from that run's records and the trim search's folder name, gave the same figures. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
