@@ -93,8 +93,15 @@ wrdata sample_cap.dat sample_cap_ff
 * 1 kHz, against 40.5 from 4kTR.
 * The sweep starts at 10 kHz for the reason given in the loop bench: below a few kHz the
 * leakage of the floating x nodes, which the stage resets every cycle, shapes the loop.
-noise v(outp, outn) vnz dec 20 10k 10g
+noise v(outp, outn) vnz dec 20 10k 10g 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* each device's density, for the breakdown
+* One point per summary keeps every device's density in noise1. The post script integrates those,
+* because the integrated noise2 plot's per-device values are wrong with the kit's OSDI devices
+* (their squares add up to about 20 times the output's).
+set filetype=ascii
+write noise1.raw all
 .endc
 .end
