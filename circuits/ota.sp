@@ -1,20 +1,24 @@
 * fully differential two-stage Miller OTA with PMOS inputs
 .subckt ota vdd vss inp inn outp outn cmc vbp p1 p1b
 
-* tail, 8x the 10 uA bias unit (W 8u L 1u)
-XMT tail vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+* tail, 24x the 10 uA bias unit (W 8u L 1u)
+* 255 uA holds the crossover near 35 MHz at tt against 1.06 pF of Cc, which sets the noise.
+XMT tail vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=24
 
-* input pair, about 0.7 uA/um for gm/Id near 15
-XM1A o1a inp tail tail sg13_lv_pmos w=60u l=0.5u ng=6
-XM1B o1b inn tail tail sg13_lv_pmos w=60u l=0.5u ng=6
+* input pair, about 0.85 uA/um for gm/Id near 15
+* Its 450 fF of gate capacitance sits on x and sets the feedback factor near 0.14. Wider costs
+* more in feedback factor than it gains in gm.
+XM1A o1a inp tail tail sg13_lv_pmos w=150u l=0.5u ng=15
+XM1B o1b inn tail tail sg13_lv_pmos w=150u l=0.5u ng=15
 
 * first-stage loads, gates on the average of o1a and o1b
-* The loads and the second-stage devices share one density, so each output device mirrors 5x its load.
-XM3A ca cm1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-XM3B cb cm1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-* 2 um cascodes run at a lower Vgs than the replica, which lifts ca and cb out of triode
-XM4A o1a vcasn ca vss sg13_lv_nmos w=32u l=2u ng=4
-XM4B o1b vcasn cb vss sg13_lv_nmos w=32u l=2u ng=4
+* The loads and the second-stage devices share one density, so each output device mirrors 1.17x its load.
+XM3A ca cm1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6
+XM3B cb cm1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6
+* The cascodes match the replica's density. At 2 um their 1.2 pF on ca and cb let their noise
+* through above 100 MHz and cost 8 degrees of margin at ff and 85 C.
+XM4A o1a vcasn ca vss sg13_lv_nmos w=48u l=1u ng=6
+XM4B o1b vcasn cb vss sg13_lv_nmos w=48u l=1u ng=6
 
 * common-mode sense of the first stage
 * 2 Mohm per side keeps the differential load well below the input pair's gds
@@ -62,29 +66,38 @@ XMBC vcasn vbp vdd vdd sg13_lv_pmos w=8u l=1u
 XMBD vcasn vcasn rc vss sg13_lv_nmos w=4u l=1u
 XRBC rc vss vss rppd w=1u l=58u
 
-* second stage, cascoded NMOS common source at 200 uA
-XM5A da o1a vss vss sg13_lv_nmos w=40u l=0.5u ng=8
-XM5B db o1b vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+* second stage, cascoded NMOS common source at 150 uA
+* The second stage's noise at the output grows with its current, so it runs at the least that
+* keeps the second pole near four times the crossover with CL.
+XM5A da o1a vss vss sg13_lv_nmos w=28u l=0.5u ng=6
+XM5B db o1b vss vss sg13_lv_nmos w=28u l=0.5u ng=6
 * At 1.5 um the cascode's lower Vgs gives M5 20 mV more drain voltage, and M6 stays saturated
 * down to 0.39 V of output at ss_hot. Longer cascodes cost CM margin.
-XM6A outp vcasn da vss sg13_lv_nmos w=120u l=1.5u ng=16
-XM6B outn vcasn db vss sg13_lv_nmos w=120u l=1.5u ng=16
+XM6A outp vcasn da vss sg13_lv_nmos w=80u l=1.5u ng=10
+XM6B outn vcasn db vss sg13_lv_nmos w=80u l=1.5u ng=10
 
 * second-stage sources, half fixed, half on cmc
 * A rising output common mode raises cmc and cuts the pull-up, the only inversion in that loop.
 * The fixed half is 2 um long for output resistance. The cmc half stays at 1 um because its gate
 * capacitance divides the CMFB sense caps.
-XM7A outp vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=10
-XM7B outn vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=10
-XM8A outp cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
-XM8B outn cmc vdd vdd sg13_lv_pmos w=80u l=1u ng=10
+XM7A outp vbp vdd vdd sg13_lv_pmos w=108u l=2u ng=10
+XM7B outn vbp vdd vdd sg13_lv_pmos w=108u l=2u ng=10
+XM8A outp cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=6
+XM8B outn cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=6
 
-* Miller compensation, about 350 fF and 2.2 kohm
-* Sized for fast and hot, where the second stage's gm drops and 270 fF with 1.5 kohm left 54 to
-* 55 degrees. The zero now sits near three times the crossover at every corner.
-XCCA o1a za cap_cmim w=15.2u l=15.2u
-XRZA za outp vss rppd w=2u l=17u
-XCCB o1b zb cap_cmim w=15.2u l=15.2u
-XRZB zb outn vss rppd w=2u l=17u
+* Miller compensation, about 1.06 pF and 0.8 kohm
+* The pair's and the loads' noise at the output falls with 1/Cc. The zero sits near four times
+* the crossover. A larger zero resistor leaves the second stage without local feedback above
+* 100 MHz, where its sources' noise then peaked.
+XCCA o1a za cap_cmim w=26.5u l=26.5u
+XRZA za outp vss rppd w=2u l=6u
+XCCB o1b zb cap_cmim w=26.5u l=26.5u
+XRZB zb outn vss rppd w=2u l=6u
+
+* output load, 600 fF a side
+* It takes the second stage's noise above the crossover down by about a fifth, at 3 to 5 degrees
+* of margin.
+XCLA outp vss cap_cmim w=20u l=20u
+XCLB outn vss cap_cmim w=20u l=20u
 
 .ends ota
