@@ -5,20 +5,21 @@
 * 255 uA holds the crossover near 35 MHz at tt against 1.06 pF of Cc, which sets the noise.
 XMT tail vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=24
 
-* input pair, about 0.85 uA/um for gm/Id near 15
-* Its 450 fF of gate capacitance sits on x and sets the feedback factor near 0.14. Wider costs
-* more in feedback factor than it gains in gm.
-XM1A o1a inp tail tail sg13_lv_pmos w=150u l=0.5u ng=15
-XM1B o1b inn tail tail sg13_lv_pmos w=150u l=0.5u ng=15
+* input pair, about 2 uA/um for gm/Id near 12
+* The pair's Cgd, multiplied by the first stage's gain, dominates the summing node's capacitance
+* at low frequency. 150 um of pair gave the same noise and half the loop gain.
+XM1A o1a inp tail tail sg13_lv_pmos w=60u l=0.5u ng=6
+XM1B o1b inn tail tail sg13_lv_pmos w=60u l=0.5u ng=6
 
 * first-stage loads, gates on the average of o1a and o1b
 * The loads and the second-stage devices share one density, so each output device mirrors 1.17x its load.
 XM3A ca cm1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6
 XM3B cb cm1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6
-* The cascodes match the replica's density. At 2 um their 1.2 pF on ca and cb let their noise
-* through above 100 MHz and cost 8 degrees of margin at ff and 85 C.
-XM4A o1a vcasn ca vss sg13_lv_nmos w=48u l=1u ng=6
-XM4B o1b vcasn cb vss sg13_lv_nmos w=48u l=1u ng=6
+* The cascodes run at half the replica's density, which lifts ca and cb 40 to 50 mV out of
+* triode. At 2 um long their 1.2 pF on ca and cb let their noise through above 100 MHz and
+* cost 8 degrees of margin at ff and 85 C.
+XM4A o1a vcasn ca vss sg13_lv_nmos w=96u l=1u ng=12
+XM4B o1b vcasn cb vss sg13_lv_nmos w=96u l=1u ng=12
 
 * common-mode sense of the first stage
 * 2 Mohm per side keeps the differential load well below the input pair's gds

@@ -112,6 +112,7 @@ def test_miller_and_unit_area(kit):
 # hold loop
 
 LOOP_OUTPUT = """ugf_mhz = 50.0
+model_closed_loop_hz = 80e6
 model_loop_gain = 500
 model_dc_gain = 5000
 model_tail_a = -8e-05
@@ -126,7 +127,8 @@ def test_loop_parameters():
     values = blocks.loop_parameters(LOOP_OUTPUT, CAPACITANCES, 400e-15)
     # code 8: 200.2 fF of feedback, 800.2 fF in all; beta = 0.1 gives 2001.8 fF
     assert values["c_summing"] == pytest.approx(200.2e-15 * 10 - 800.2e-15)
-    assert values["loop_tau_ns"] == pytest.approx(1e9 / (2 * math.pi * 50e6))
+    # from the 80 MHz closed-loop bandwidth, not the 50 MHz crossover
+    assert values["loop_tau_ns"] == pytest.approx(1e9 / (2 * math.pi * 80e6))
     assert values["slew_v_per_ns"] == pytest.approx(0.4)
     # the smaller of 1.10 - 0.6 and 0.6 - 0.08, on both outputs
     assert values["clip_v"] == pytest.approx(2 * 0.5)
@@ -137,6 +139,12 @@ def test_loop_parameters_missing_or_garbled():
         blocks.loop_parameters(LOOP_OUTPUT.replace("ugf_mhz = 50.0\n", ""), CAPACITANCES, 400e-15)
     with pytest.raises(blocks.BlockError):
         blocks.loop_parameters(LOOP_OUTPUT.replace("5000", "5k0"), CAPACITANCES, 400e-15)
+    with pytest.raises(blocks.BlockError):
+        blocks.loop_parameters(LOOP_OUTPUT.replace("model_closed_loop_hz = 80e6\n", ""), CAPACITANCES, 400e-15)
+    # a bandwidth under half the crossover, or over four times it, belongs to another loop
+    for closed in ("20e6", "250e6"):
+        with pytest.raises(blocks.BlockError):
+            blocks.loop_parameters(LOOP_OUTPUT.replace("80e6", closed), CAPACITANCES, 400e-15)
     with pytest.raises(blocks.BlockError):
         blocks.loop_parameters(LOOP_OUTPUT.replace("model_loop_gain = 500", "model_loop_gain = 50000"),
                                CAPACITANCES, 400e-15)

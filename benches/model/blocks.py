@@ -173,6 +173,26 @@ let top_hz = freq[top_index]
 echo "model_loop_gain = $&top_gain"
 echo "model_dc_gain = $&top_ota"
 echo "model_plateau_hz = $&top_hz"
+
+* closed-loop bandwidth, T / (1 + T) 3 dB under its plateau value, interpolated on log f
+* The loop has a second pole and a zero near three times its crossover, so its step decays
+* faster than the crossover alone says, about as fast as this bandwidth gives.
+let closed = mag(tdiff / (1 + tdiff))
+let closed_top = closed[top_index]
+let closed_hz = 0
+let index = top_index
+while index < length(closed) - 1
+  if closed_hz = 0
+    if closed[index + 1] < closed_top / sqrt(2)
+      let w = (log(closed[index]) - log(closed_top / sqrt(2))) / (log(closed[index]) - log(closed[index + 1]))
+      let closed_hz = exp(log(freq[index]) + w * (log(freq[index + 1]) - log(freq[index])))
+    end
+  end
+  let index = index + 1
+end
+if closed_hz > 0
+  echo "model_closed_loop_hz = $&closed_hz"
+end
 let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
 echo "model_tail_a = $&tail"
 let high_p = op1.v(swing_p)
@@ -215,6 +235,8 @@ def printed(text, name, count=1):
 def loop_parameters(text, capacitances, miller):
     """Model parameters from the AC run's output and the array's capacitances.
 
+    The loop's time constant comes from its closed-loop 3 dB bandwidth.
+
     The summing node's capacitance follows from the feedback factor, beta = T / A, with the trim at
     the loop deck's code 8 (bit 3 set): Cp = Cfb / beta - Csum. It holds the input pair's
     gate-drain capacitance multiplied by the first stage's gain, well over a picofarad, so it is
@@ -223,11 +245,15 @@ def loop_parameters(text, capacitances, miller):
     gain = printed(text, "model_dc_gain")[0]
     loop = printed(text, "model_loop_gain")[0]
     crossover = printed(text, "ugf_mhz")[0] * 1e6
+    closed = printed(text, "model_closed_loop_hz")[0]
     tail = abs(printed(text, "model_tail_a")[0])
     highs = printed(text, "model_swing_high", 2)
     lows = printed(text, "model_swing_low", 2)
     if not (gain > 1 and 0 < loop < gain and crossover > 0 and tail > 0):
         raise BlockError(f"gain {gain}, loop gain {loop}, crossover {crossover} Hz, tail {tail} A")
+    # a closed-loop bandwidth under the crossover, or far above it, is not this loop's
+    if not crossover / 2 < closed < 4 * crossover:
+        raise BlockError(f"closed-loop bandwidth {closed} Hz against a crossover of {crossover} Hz")
     feedback = feedback_capacitance(capacitances, LOOP_DECK_CODE)
     total = feedback + sum(capacitances[f"c_unit{e}"] for e in range(3))
     summing = feedback * gain / loop - total
@@ -237,7 +263,7 @@ def loop_parameters(text, capacitances, miller):
     return {
         "dc_gain": gain,
         "c_summing": summing,
-        "loop_tau_ns": 1e9 / (2 * math.pi * crossover),
+        "loop_tau_ns": 1e9 / (2 * math.pi * closed),
         # the first stage's tail into one Miller capacitor, on both outputs
         "slew_v_per_ns": 2 * tail / miller * 1e-9,
         "clip_v": 2 * swing,
