@@ -271,15 +271,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - ss_cold, 1.14 V, 0 C
      - ff_cold, 1.26 V, 0 C
    * - OTA noise at the output in hold
-     - 742
-     - 812
-     - 784
-     - 733
+     - 439
+     - 485
+     - 473
+     - 435
    * - OTA noise referred to the input
-     - 185
-     - 203
-     - 196
-     - 183
+     - 110
+     - 121
+     - 118
+     - 109
    * - Sampling capacitance per side (fF)
      - 808
      - 888
@@ -290,15 +290,59 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 106
      - 92
      - 102
-   * - Total input-referred noise (estimate)
-     - 211
-     - 229
-     - 217
-     - 210
+   * - Total input-referred noise (estimate), row total_noise at most 170
+     - 149
+     - 161
+     - 150
+     - 149
 
-The noise bench has no row, so ``signoff run`` does not run it, and CI does not either. These figures come from ``signoff sim`` of the noise bench at each corner on commit 5f7229a, outside CI, with the schematic OTA, CMFB and bias and the extracted array.
+These figures come from the noise bench in the clean-clone CI run named in the README, with the schematic OTA, CMFB and bias and the extracted array. The bench also prints each device group's share of the OTA's output noise power, from each device's density in ngspice's noise plot:
 
-About 85 % of the OTA's output noise power lies between 10 MHz and 1 GHz. The input pair gives 41 % of it, the first-stage loads 18 %, the second stage 23 % and the Miller zero resistors 4 % (tt). The total is above the 150 uV that the plan's OTA budget aimed at, and close to the 225 uV of 10-bit quantization noise. No row of the specification holds the noise.
+.. list-table::
+   :header-rows: 1
+
+   * - Group (% of the OTA's output noise power)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Input pair M1
+     - 40.4
+     - 35.4
+     - 28.2
+     - 44.6
+   * - First-stage loads M3
+     - 26.8
+     - 23.0
+     - 19.3
+     - 28.7
+   * - Cascodes M4
+     - 0.5
+     - 0.4
+     - 0.3
+     - 0.7
+   * - Second stage M5, M6, M7, M8
+     - 15.4
+     - 14.5
+     - 11.8
+     - 15.3
+   * - Miller zero resistors
+     - 2.8
+     - 2.5
+     - 2.3
+     - 2.8
+   * - Array switches in hold
+     - 13.8
+     - 24.0
+     - 38.0
+     - 7.6
+   * - CMFB, sense strings and the rest
+     - 0.2
+     - 0.1
+     - 0.1
+     - 0.3
+
+The first stage's part at the output is about kT (1 + gm3/gm1) / (beta Cc), so the Miller caps of 1.06 pF set it. The second stage's part is its sources' noise current above the crossover, which the 600 fF output loads and a low zero resistor hold down. The array's switches are drawn and were left as they are. The sizing calculation behind these choices, with the runs that made each step, is doc/ota_sizing.rst. The total is 2.0 dB of SNR or less against 10-bit quantization noise (225 uV) at every corner.
 
 Real-number model
 -----------------

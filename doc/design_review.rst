@@ -164,8 +164,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R19
      - The input-referred noise estimate (211 to 229 uV) is as large as the quantization noise.
      - serious
-     - Open: the OTA is to be redesigned for 170 uV at every corner.
-     - none yet
+     - The OTA has 1.06 pF Miller caps with three times the first stage's current, a 0.8 kohm zero, 600 fF on each output and a second stage at 150 uA a side (the sizing calculation in doc/ota_sizing.rst).
+     - row total_noise (170 uV, every corner): 149 uV at tt, 161 uV at ss_hot.
    * - R20
      - CI took 271 to 344 CPU minutes.
      - serious
@@ -179,12 +179,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - B2
      - The noise budget took 2kT/C at 27 C, while the row holds at 85 C.
      - serious
-     - Open: 170 uV rms at every corner, 150 uV at tt as the aim, a per-device breakdown at the hot corners first, and longer M7 and M8.
-     - none yet (the noise bench with a row at every corner)
+     - The noise bench takes 2kT/C at the run's temperature and prints each device group's share. The breakdown at ss_hot showed the second stage's share, which fell with its current and the output load rather than with longer M7 and M8.
+     - row total_noise at every corner; the shares are printed.
    * - B3
      - Noise, speed and power were planned apart, and four times the current with the noise changes reaches about 4.1 mW at 40 MS/s.
      - serious
-     - Open: one sizing calculation for noise, settling at the highest rate and power; the highest rate is the fastest that fits under 4 mW.
+     - One sizing calculation (doc/ota_sizing.rst). Power does not limit the top rate: with Cc fixed by the noise, four times the current gives a 49 MHz crossover at ss_hot, which settles at 30 MS/s, so the top rate is 30 MS/s at about 2.7 mW.
      - none yet (a power bench at each rate, the settle bench at the highest rate)
    * - B4
      - The power-up common-mode row reads cycles 10 to 15, which at 40 MS/s is 0.25 to 0.375 us, before a 60 mV error at the detector's release has fallen under 20 mV.

@@ -295,3 +295,28 @@ Maximum step that stopped the trim search
 -----------------------------------------
 
 A 2 ns maximum step ran the stage ramp at every corner and the window, settle and powerup benches, but in the CI run it stopped the trim bench's search at ff_cold (27 C, 1.2 V) with a time step too small 1.15 us into the run, and the four gain_after_trim points of that corner gave no value. The trim's decks keep ngspice's default, the 1 ns print step, as their maximum.
+
+OTA noise over budget after a larger Miller capacitor alone
+-----------------------------------------------------------
+
+Doubling Cc and the first stage's current took the OTA's output noise only from 742 to 602 uV at tt, against 444 uV for the 150 uV aim. The second stage's sources put their noise current into the output above the loop's crossover, where a 2.2 kohm zero resistor had left the second stage without local feedback, and that part does not fall with Cc. The second stage now runs at 150 uA a side with 600 fF on each output and a 0.8 kohm zero, which brought the output noise to 439 uV.
+
+Wide input pair halved the loop gain
+------------------------------------
+
+A 150 um input pair gave the same noise as the 60 um one, but its Cgd, multiplied by the first stage's gain, raised the summing node's low-frequency capacitance from 1.5 to 3.9 pF and halved the hold loop's gain. The model's frozen-DEM third harmonic then left its closed form by 2.7 dB (model_spurs, limit 1 dB). The pair stays at 60 um.
+
+Model settling from the crossover alone
+---------------------------------------
+
+The model took its loop time constant as 1/(2 pi f_c). With the crossover at 33 MHz that gave 4.7 ns and a settling error at the end of hold of about 6e-5 of the step, which showed up in the model's third harmonic, while the settle bench reads under 1e-5 at tt. The loop's second pole and zero make its step decay at about the closed-loop bandwidth, 1.6 times the crossover, and the model now takes its time constant from that bandwidth.
+
+Cascodes at the replica's density at 1 um
+-----------------------------------------
+
+Shortening the first-stage cascodes M4 from 2 um to 1 um at the replica's density removed the lift that the longer devices had given ca and cb, and the loads sat 3 mV above saturation at ss_cold. At half the density (96 um) they keep 38 mV or more at every corner.
+
+Smaller output loads that stopped the slow and cold ramp
+--------------------------------------------------------
+
+With 390 fF on each output in place of 600 fF the residue at 20 MS/s settled to 0.04 % at ss_hot, against 0.11 %, but it read 0.13 % at ss_cold, and the stage ramp at ss_cold stopped with a time step too small 66 ns into the run. The settling at 20 MS/s moves up and down with the load and the corner rather than with the crossover, so the loads stay at 600 fF, and the 20 MS/s figure waits for the rate modes, which give that rate twice the current.
