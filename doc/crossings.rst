@@ -44,7 +44,7 @@ The benches are loop (hold-loop margin and DC gain), startup (bias), comparators
 Figures
 -------
 
-The table holds every figure of the last ``make crossings`` run, made on the commit that added the bootstrapped input gates, the power-up fix, the Miller network of 350 fF with 2.2 kohm and the drawn array (transistor schematics with the extracted array). A figure outside its limit is marked as missed.
+The table holds every figure of the last ``make crossings`` run, made on commit 783acf0 with the OTA resized for noise (1.06 pF Miller caps with a 0.8 kohm zero, 600 fF output loads) and the comparators before their resizing for offset (transistor schematics with the extracted array). A figure outside its limit is marked as missed.
 
 .. include:: crossings_table.rst
 
@@ -57,4 +57,4 @@ The first run was made on the schematic array with the first Miller network (270
 
 The first run, with the schematic array and the first Miller network (270 fF, 1.5 kohm), missed the hold-loop phase margin for the fast process at 85 C: 57.2 degrees at 1.14 V and 56.1 degrees at 1.26 V (54.4 degrees with the extracted array). The Miller network is now 350 fF with 2.2 kohm, and the case is kept as the row phase_margin_fast_hot of ``signoff/geotrim.toml`` (ff_cold process at 85 C and both supplies), which CI runs.
 
-The OTA's DC gain misses the plan's floor of 74 dB for the fast process at 85 C in both runs (70.2 dB at 1.14 V, 71.7 dB at 1.26 V and 72.7 dB with wcs passives in the last). The floor is a design target of the plan, not a row of the specification. It protects the gain after trim, and gain_after_trim is run by CI at exactly these conditions (ff_cold process at 85 C and 1.14 and 1.26 V), where it is met. The gain was not raised.
+The OTA's DC gain misses the plan's floor of 74 dB for the fast process at 85 C in every run. With the OTA resized for noise it reads 67.8 dB at 1.14 V, 69.2 dB at 1.26 V and 70.1 dB with wcs passives, about 2.5 dB under the earlier OTA (70.2, 71.7 and 72.7 dB). The floor is a design target of the plan, not a row of the specification. It protects the gain after trim, and gain_after_trim is run by CI at exactly these conditions (ff_cold process at 85 C and 1.14 and 1.26 V), where it reads 0.23 % against 0.3 %. The gain was not raised.
