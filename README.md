@@ -49,10 +49,11 @@ The project adds rows of its own, from its design review and its crossings:
 | placement_neighbours (main units lacking a unit or dummy beside them) | 0 | 0 | drawn GDS |
 | bootstrap_stress (largest voltage across a bootstrap or input device, 20 ps step) | 1.5 V | 1.315 V at ff_cold (1.48 V with the input 0.2 V beyond full scale, printed) | transistors |
 | comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 25.5 mV | schematic |
+| total_noise (input-referred noise estimate, .noise of the hold loop and 2kT/C) | 170 uV | 161 uV at ss_hot, 149 uV at tt | transistors, extracted array |
 
 Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). The stretch row dem_sfdr_gain is met over its 40 draws since the model bench resets the scrambler; over 200 pooled draws the median is 5.19 dB, so its margin depends on the seed. `signoff/pending`, which CI prints, is empty: both configurations ended in SIGNOFF PASS.
 
-The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate (211 uV rms at the input at tt, an estimate from .noise and kT/C) and the curves. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
+The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate with its shares by device group and the curves. doc/ota_sizing.rst sizes the OTA for noise, settling at the fastest rate and power. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
 ## Use
 
@@ -76,7 +77,7 @@ During p1 the bottom plates of the four 200 fF units on each side track the inpu
 
 The OTA's first stage holds its own common mode through its loads, and the switched-capacitor CMFB drives half of the second stage's PMOS sources, so the output common-mode loop has a single inversion. During p1 the OTA outputs are shorted and its first-stage outputs are equalised, with their common mode reset to the level that the sense strings hold, so no cycle remembers the previous residue. At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current. On a supply ramp shorter than about 0.3 us this gives the sense caps their working charge, and the output common mode is within 20 mV of 0.6 V well before the tenth cycle. A slower ramp releases the detector early, at 0.45 to 0.59 V of supply, and the refresh caps then settle the common mode while the supply rises. After a 10 us ramp at ss_cold (`make powerup-slow`, outside CI) it was within 20 mV from 8.6 us on and 4.4 mV off at cycles 105 to 110, the same as after the 100 ns ramp.
 
-The real-number model (model/) has the stage's pins and computes the held residue from the charge equation r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset, with slewing, single-pole settling and clipping, and its sampler follows the input through the gates' time constant. Its parameters come from block runs at the corner: the capacitances from the extracted array's netlist, A, Cp and the loop's time constant from an AC run of the hold loop, the track constant, aperture and offset from a run of the input gates, and the thresholds from subadc as wired. The datasheet lists them.
+The real-number model (model/) has the stage's pins and computes the held residue from the charge equation r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset, with slewing, single-pole settling and clipping, and its sampler follows the input through the gates' time constant. Its parameters come from block runs at the corner: the capacitances from the extracted array's netlist, A, Cp and the loop's time constant (from the closed-loop 3 dB bandwidth) from an AC run of the hold loop, the track constant, aperture and offset from a run of the input gates, and the thresholds from subadc as wired. The datasheet lists them.
 
 ## Benches
 
@@ -97,7 +98,7 @@ The real-number model (model/) has the stage's pins and computes the held residu
 | logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | not read (no ngspice) |
 | model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | 46 s of ngspice, then the model in Icarus |
 | flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | not read (no ngspice) |
-| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate) | not run by CI |
+| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units, and each device group's share of the OTA's output noise from the devices' densities | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate), noise_share_*_pct | about 3 s |
 | array_units (signoff/array.toml) | deck: AC charge of each unit through the extracted array's own switches | unit_error_pct, feedback_ff | 30 s for the whole configuration, DRC, LVS and extraction included |
 
 Every stage bench (stage, window, settle, trim, powerup) checks the output common mode at each residue it reads and fails when it is more than 20 mV from 0.6 V. Stepped inputs move 10 ns into their cycle, after the previous residue has been read.
