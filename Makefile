@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool powerup-slow clean
+.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool powerup-slow comparator-stats clean
 
 all: rtl model layout
 
@@ -47,6 +47,10 @@ sim: rtl layout
 crossings: rtl layout
 	-signoff run benches/crossings.toml
 	$(PYTHON) doc/crossings.py build/signoff/crossings/spec/values.csv doc/crossings_table.rst
+
+# mean, sigma and worst of the comparators' signed threshold errors over the samples of the last `make signoff`
+comparator-stats:
+	$(PYTHON) benches/comparator_stats.py $(RECORDS)
 
 # datasheet curves from the records of the last `make signoff`, and the drawn array
 RECORDS ?= build/signoff/geotrim/spec

@@ -195,16 +195,28 @@ end
 * first high level of each comparator
 * The line still says cycle, as in the full ramp, because the datasheet's plots parse it.
 let worst = 0
+let shifts = vector(6)
 let comparator = 0
 foreach output th0 th1 th2 th3 th4 th5
   let first = firsts[comparator]
-  let error = abs(3*first - 40.5)
+  let shifts[comparator] = 3*first - 40.5
+  let error = abs(shifts[comparator])
   echo "comparator $output: first high in cycle $&first, threshold error $&error mV"
   if error > worst
     let worst = error
   end
   let comparator = comparator + 1
 end
+
+* signed errors, for the mean and sigma over the samples
+let threshold_shift0_mv = shifts[0]
+let threshold_shift1_mv = shifts[1]
+let threshold_shift2_mv = shifts[2]
+let threshold_shift3_mv = shifts[3]
+let threshold_shift4_mv = shifts[4]
+let threshold_shift5_mv = shifts[5]
+print threshold_shift0_mv threshold_shift1_mv threshold_shift2_mv
+print threshold_shift3_mv threshold_shift4_mv threshold_shift5_mv
 
 let threshold_error_mv = worst
 print threshold_error_mv
