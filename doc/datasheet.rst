@@ -5,7 +5,7 @@ Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
 
-Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit de150d9, the run that CI repeats (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 8d4b366, the run that CI repeats (later commits change only documents) (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
 
 Pins
 ----
@@ -91,38 +91,38 @@ Characteristics
      - 0.1 at tt, 0.2 at every corner
      - transistors, extracted array
    * - Residue settling error after a full-scale step (% FS)
-     - 0.00042
-     - 0.0025 (ss_hot)
+     - 0.00052
+     - 0.0043 (ss_cold)
      - 0.1
      - transistors, extracted array
    * - The same at 20 MS/s (% FS)
-     - 0.0025
-     - 0.028 (ss_hot)
+     - 0.020
+     - 0.109 (ss_hot), missed
      - 0.1 (stretch)
      - transistors, extracted array
    * - Gain error after trim, 27 C code held over 1.14 to 1.26 V and 0 to 85 C (%)
-     - 0.109 (85 C, 1.14 V)
-     - 0.184 (ff_cold, 85 C, 1.14 V)
+     - 0.124 (85 C, 1.14 V)
+     - 0.229 (ff_cold, 85 C, 1.14 V)
      - 0.3
      - transistors, extracted array
    * - Trim step at 27 C and 1.2 V (% per code)
-     - 0.2052
-     - 0.2025 to 0.2072 (ss_hot, ff_cold)
+     - 0.2053
+     - 0.2019 to 0.2067 (ss_hot, ff_cold)
      - 0.18 to 0.22 (own row)
      - transistors, extracted array
    * - Differential phase margin in hold (deg)
-     - 76.8
-     - 75.3 (ff_cold); 67.5 at ff, 85 C, 1.26 V (own row)
+     - 73.4
+     - 71.8 (ss_hot); 67.9 at ff, 85 C, 1.26 V (own row)
      - 60
      - transistors, extracted array
    * - Common-mode phase margin in hold (deg)
-     - 91.6
-     - 78.9 (ss_cold)
+     - 88.4
+     - 77.4 (ss_cold)
      - 60
      - transistors, extracted array
    * - OTA DC gain (dB)
-     - 77.1
-     - 75.4 (ss_hot); 70.2 at ff, 85 C, 1.14 V
+     - 75.3
+     - 73.6 (ss_hot); 67.8 at ff, 85 C, 1.14 V
      - 74 (design target)
      - transistors, extracted array
    * - Third harmonic of the sampled input near Nyquist (dBc)
@@ -136,12 +136,12 @@ Characteristics
      - 1.5 (own row)
      - transistors, extracted array
    * - Output common mode, cycles 10 to 15 after a supply ramp (mV from 0.6 V)
-     - 1.0
-     - 4.4 (ss_cold)
+     - 5.7
+     - 6.9 (ss_hot)
      - 20 (own row)
      - transistors, extracted array
    * - Peak residue around the thresholds, 3 mismatch samples (% of Vref)
-     - 63.9
+     - 63.5
      -
      - 100
      - transistors, extracted array
@@ -156,8 +156,8 @@ Characteristics
      - 30 (own row)
      - schematic
    * - Bias start-up time from a supply ramp (us)
-     - 0.98
-     - 1.07 (ss_hot)
+     - 0.96
+     - 1.03 (ss_hot)
      - 10
      - schematic
    * - Bias reference current at the end of start-up (uA)
@@ -166,15 +166,15 @@ Characteristics
      - at least 1
      - schematic
    * - Power at 10 MS/s (mW)
-     - 0.78
-     - 0.91 (ff_cold)
+     - 0.80
+     - 0.93 (ff_cold)
      - 4 at tt
      - transistors, extracted array
    * - Input-referred noise, estimate (uV rms)
-     - 211
-     - 229 (ss_hot)
-     - none
-     - .noise and kT/C, extracted array, commit 5f7229a outside CI
+     - 149
+     - 161 (ss_hot)
+     - 170 (own row)
+     - .noise and kT/C, extracted array
    * - Worst DAC unit charge against the feedback unit (%)
      - 0.014
      - 0.015 (ff, 85 C, 1.26 V)
@@ -200,7 +200,7 @@ The rebuilt input is (D Vref + r) / 4 through an ideal back end, with Vref = 0.4
 
 The window bench reads the peak residue around the thresholds at an input 12 mV below and 12 mV above each threshold, with DEM running and the trim at code 8. The peak sits at those two inputs for any comparator within 36 mV of its threshold, and a comparator further off would already fail the comparator row's 30 mV.
 
-The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. Both rows read 25.5 mV against 30 mV, at tt, ss_cold and ss_hot alike (design review of the finished stage, R17).
+The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. Both rows read 25.5 mV against 30 mV, at tt, ss_cold and ss_hot alike (design review of the finished stage, R17). The bench also prints each comparator's signed error, and ``make comparator-stats``, which CI runs, gives their mean and sigma over all six comparators of all samples: +0.78 and 9.33 mV at tt, +1.02 and 8.68 mV at ss_cold, +0.80 and 9.77 mV at ss_hot. The plan's sigma of 6 mV is not met yet, and ``signoff/pending`` lists it. The thresholds are read in 3 mV steps, which alone would give a sigma of 0.87 mV.
 
 The bootstrap bench runs both bootstraps with the array on a 20 ps step, because the spikes at the clock edges last 30 to 90 ps and a 1 ns step reads them about 0.1 V low. The p input sits at the top of its range and the n input 0.2 V beyond it. The project's own row bootstrap_stress holds the largest gate-source, gate-drain or drain-source voltage of a bootstrap or input device at ff_cold to 1.5 V, the maximum drain-source voltage that the kit's lv MOS model files state. It read 1.315 V, and 1.48 V with the input beyond full scale, which is printed but not judged (design review of the finished stage, R16). XMOP was widened to hold this stress, which took 14 mV from the gate drive at the top of the range and 0.7 dB from the sampled third harmonic at ss_cold (Design failures, "Bootstrap devices past the kit's drain-source limit").
 
@@ -213,7 +213,7 @@ The interstage gain error is the sum of the three residue jumps at the positive 
 
 Production trim searches for the code at 27 C and 1.2 V with DEM frozen. The first run reads codes 8, 7 and 6. Each further run reads the code that the errors so far predict and its neighbour towards zero, until two adjacent codes straddle zero, and the one of the two with the smaller error is kept. We read the codes rather than extrapolate from 8 and 7, because the step from 8 to 7 is the binary trim's worst transition, where every bit changes, and it stands for the other steps only as well as the four bit weights match. Codes 8 and 7 still give the step per code that the row trim_step holds. At the trim bench's three corners the optimum lies between 7 and 6, so the first run ends the search.
 
-Each reading averages the residues of N cycles at every input. With the 211 uV rms of the noise estimate at tt, a reading from single cycles spreads by 0.30 %, more than one step. N is chosen so that the difference of two readings spreads by a quarter of the smallest step that trim_step allows (0.18 %), which gives 104 cycles at the worst estimate (229 uV at ss_hot). In the project's tests of the search with seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with single cycles 153 of the 200 searches stop. ngspice's devices are silent in transient, so the netlist runs read one cycle per input and print that number.
+Each reading averages the residues of N cycles at every input. N was chosen with the noise estimate of the OTA before its resizing for noise (211 uV rms at tt, 229 uV at ss_hot), where a reading from single cycles spreads by 0.30 %, more than one step. N is such that the difference of two readings spreads by a quarter of the smallest step that trim_step allows (0.18 %), which gives 104 cycles at 229 uV. The OTA resized for noise gives 149 and 161 uV, so 104 cycles leave margin. In the project's tests of the search with seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with single cycles 153 of the 200 searches stop. ngspice's devices are silent in transient, so the netlist runs read one cycle per input and print that number.
 
 ``make trim`` runs exactly that procedure (trim/) on the stage with the extracted array at tt, and then reads the chosen code and both its neighbours again in a run of its own. The trim bench runs the same search. It does not depend on the supply and temperature of a run, so it is simulated once per corner, and the corner's four supply and temperature points read its result and measure the gain error with that code held at their own supply and temperature.
 
@@ -363,7 +363,7 @@ The model carries no figure of its own. Every parameter comes from block runs at
    * - C0, C1, C2, Cf and the bridged trim units
      - read from the netlist that the bench simulates (the extracted array), cap_cmim at the corner's capacitor model plus every extracted coupling, counted differentially
    * - A, Cp, loop time constant
-     - AC run of the hold loop (the loop bench's deck from 100 Hz): loop gain at the top of its low-frequency plateau, the OTA's gain there, and the crossover
+     - AC run of the hold loop (the loop bench's deck from 100 Hz): loop gain at the top of its low-frequency plateau, the OTA's gain there, and the closed-loop 3 dB bandwidth, which sets the time constant (the loop's second pole and zero make the step decay about that fast, 1.6 times the crossover)
    * - slew rate, swing
      - the same run's operating point: the first stage's tail current into the Miller capacitor, and open-loop copies of the OTA driven to each rail
    * - track time constant, aperture, offset
@@ -371,7 +371,7 @@ The model carries no figure of its own. Every parameter comes from block runs at
    * - thresholds
      - transient of subadc as wired, its input stepped 8 mV a cycle through the whole range (model bench); in the stage bench, the transistors' own decisions on the ramp
 
-Cp comes out near 1.7 pF at tt, far above the netlist's capacitance on the summing node, because the input pair's gate-drain capacitance is multiplied by the first stage's gain.
+Cp comes out near 1.5 pF at tt, far above the netlist's capacitance on the summing node, because the input pair's gate-drain capacitance is multiplied by the first stage's gain.
 
 .. list-table::
    :header-rows: 1
@@ -383,17 +383,17 @@ Cp comes out near 1.7 pF at tt, far above the netlist's capacitance on the summi
      - ff_cold
      - Limit
    * - Model residue against the transistors, worst of 100 ramp cycles (% FS)
-     - 0.015
-     - 0.021
-     - 0.015
-     - 0.013
+     - 0.020
+     - 0.032
+     - 0.042
+     - 0.018
      - 0.1
 
 The stage bench runs the model on the transistors' input and with the element levels that the transistors applied in each cycle, so a sample that lies within a millivolt of a threshold cannot be decided differently by the two.
 
-The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -78.51 dBc, against -78.54 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.028 dB, is held to 1 dB. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.3 dBc from the closed form, 28.2 dB apart, and model_spurs fails as it must.
+The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -80.19 dBc, against -80.19 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.002 dB, is held to 1 dB. The model takes its settling time constant from the hold loop's closed-loop bandwidth. Taken from the crossover alone (33 MHz), it left a settling error that moved the model 2.7 dB off the closed form, while the settle bench reads the transistors settled to under 1e-5. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.8 dBc from the closed form, 28.6 dB apart, and model_spurs fails as it must.
 
-The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In the CI run the 40 draws gave a median of 6.27 dB, as they did in an earlier run of the model bench at tt outside CI (``signoff sim``, block runs of the schematic with the extracted array). One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed, sine and parameters as that earlier run, the first 40 being the bench's own. Their median is 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
+The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In the CI run the 40 draws gave a median of 5.09 dB, so the stretch row is missed. Before the OTA's resizing for noise they gave 6.27 dB. The median follows the loaded gain error that the trim leaves: in the model alone with the new parameters, scaling the summing node's capacitance by 0.7, 0.85, 1, 1.15 and 1.3 gave 5.45, 6.19, 5.09, 4.59 and 2.50 dB (``benches/model/pool.py``, 40 draws each, outside CI). One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed and sine and the parameters of a model bench run, the first 40 being the bench's own. With the parameters of the earlier OTA their median was 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
 
 After trim, up to half a step (0.1 %) of DAC step error is common to every element, and DEM spreads only the element mismatch. Over the 200 pooled draws the common error has a median of 0.056 % and the rms element mismatch one of 0.041 %. The quarter of the draws with the smallest ratio of mismatch to common error gains a median of 0.5 dB, and the quarter with the largest 14.0 dB.
 

@@ -154,8 +154,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R17
      - The comparator row never visited ss_hot, and its 4 mV step was coarse.
      - moderate
-     - The project's own row at ss_hot with 20 samples; a 3 mV step. The resizing for a smaller offset is not done yet.
-     - comparator_threshold_hot 25.5 mV at ss_hot; the locked row 25.5 mV at tt.
+     - The project's own row at ss_hot with 20 samples; a 3 mV step. The bench prints each comparator's signed error, and CI prints their mean and sigma (``make comparator-stats``). The resizing for a smaller offset is not done yet, and ``signoff/pending`` lists it.
+     - comparator_threshold_hot 25.5 mV at ss_hot; the locked row 25.5 mV at tt. Sigma 9.3 mV at tt, 8.7 mV at ss_cold, 9.8 mV at ss_hot, against 6 mV.
    * - R18
      - The start-up detector's claim held only for fast supply ramps; the datasheet lacked power sequencing and freeze timing.
      - minor
@@ -170,7 +170,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - CI took 271 to 344 CPU minutes.
      - serious
      - Charge tolerance and a 2 ns maximum step in the stage-level benches, shorter warm-ups, the trim search once a corner, the window read at the inputs next to each threshold, a coarse and a fine pass in the comparators bench, and trapezoidal steps in the model's block runs.
-     - .ci/run on a clean clone of de150d9: 67.1 CPU minutes, 6.1 times the 657 s of one stage bench run at tt of 782669b on the same machine. A later run of the same code took 91.7 minutes while the machine ran slower, 5.8 times that stage run timed again after it (951 s). The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
+     - .ci/run on a clean clone of 8d4b366, with the resized OTA and the noise row: 86.6 CPU minutes, 6.1 times the 848 s of one stage bench run at tt of 782669b timed beside it. Before that, on de150d9: 67.1 CPU minutes, 6.1 times the 657 s of the same stage run on the same machine. A later run of the same code took 91.7 minutes while the machine ran slower, 5.8 times that stage run timed again after it (951 s). The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
    * - B1
      - Scaling the OTA current by switched mirror legs breaks its replicas: the loads and M5 go into triode at four times the current, and cmc falls under the level where M6 leaves saturation at ss_hot.
      - serious

@@ -11,38 +11,38 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit de150d9 (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. A clean clone of a8d7c36, which changed only documents, comments, the curves drawn from that run's records and the trim search's folder name, gave the same figures. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit 8d4b366 (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits change only documents. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
 | ramp_typical (rebuilt input error, 100-cycle ramp) | 0.1 % FS | 0.030 % FS at tt | transistors, extracted array |
 | ramp_corners | 0.2 % FS | 0.033 % FS at ss_hot | transistors, extracted array |
-| power | 4 mW | 0.78 mW at tt | transistors, extracted array |
-| residue_mismatch (peak residue around the thresholds, 3 mismatch samples) | 100 % of Vref | 63.9 % at tt | transistors, extracted array |
-| settling (full-scale step) | 0.1 % FS | 0.0025 % FS at ss_hot | transistors, extracted array |
-| gain_after_trim (27 C code held at 0 and 85 C, 1.14 and 1.26 V) | 0.3 % | 0.184 % at ff_cold, 85 C, 1.14 V | transistors, extracted array |
-| phase_margin | 60 deg | 75.3 deg at ff_cold | transistors, extracted array |
-| cm_phase_margin | 60 deg | 78.9 deg at ss_cold | transistors, extracted array |
-| startup_time | 10 us | 1.07 us at ss_hot | schematic |
+| power | 4 mW | 0.80 mW at tt | transistors, extracted array |
+| residue_mismatch (peak residue around the thresholds, 3 mismatch samples) | 100 % of Vref | 63.5 % at tt | transistors, extracted array |
+| settling (full-scale step) | 0.1 % FS | 0.0043 % FS at ss_cold | transistors, extracted array |
+| gain_after_trim (27 C code held at 0 and 85 C, 1.14 and 1.26 V) | 0.3 % | 0.229 % at ff_cold, 85 C, 1.14 V | transistors, extracted array |
+| phase_margin | 60 deg | 71.8 deg at ss_hot | transistors, extracted array |
+| cm_phase_margin | 60 deg | 77.4 deg at ss_cold | transistors, extracted array |
+| startup_time | 10 us | 1.03 us at ss_hot | schematic |
 | startup_current | 1 uA | 8.0 uA at ss_cold | schematic |
 | comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 25.5 mV at tt and ss_cold | schematic |
-| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.021 % FS at ss_hot | model against transistors, extracted array |
-| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.028 dB | model |
+| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.042 % FS at ss_cold | model against transistors, extracted array |
+| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.002 dB | model |
 | scrambler_bench, scrambler_reset (one LFSR period) | 0 | 0, 0 | RTL, Icarus |
 | permutation_balance (one LFSR period) | 1 % | 0.113 % | RTL, Icarus |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns | 0.049 ns, 0.151 ns | routed scrambler, OpenROAD |
 | flow_route_violations | 0 | 0 | routed scrambler, OpenROAD |
-| settling_20msps (stretch) | 0.1 % FS | 0.028 % FS at ss_hot | transistors, extracted array |
-| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 6.27 dB (5.19 dB over 200 pooled draws, `make dem-pool`) | model |
+| settling_20msps (stretch) | 0.1 % FS | 0.109 % FS at ss_hot, missed (printed only) | transistors, extracted array |
+| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 5.09 dB, missed (printed only); 6.27 dB before the OTA's resizing for noise | model |
 
 The project adds rows of its own, from its design review and its crossings:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | sampling_hd3 (third harmonic of the sampled values near Nyquist) | -70 dBc | -78.5 dBc at ss_cold | transistors, extracted array |
-| trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.203 to 0.207 % at ss_hot, tt and ff_cold | transistors, extracted array |
-| powerup_common_mode (output common mode, cycles 10 to 15 after a supply ramp) | 20 mV | 4.4 mV at ss_cold | transistors, extracted array |
-| phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 67.5 deg at 1.26 V | transistors, extracted array |
+| trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.202 to 0.207 % at ss_hot, tt and ff_cold | transistors, extracted array |
+| powerup_common_mode (output common mode, cycles 10 to 15 after a supply ramp) | 20 mV | 6.9 mV at ss_hot | transistors, extracted array |
+| phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 67.9 deg at 1.26 V | transistors, extracted array |
 | unit_error (signoff/array.toml: worst DAC unit charge against the feedback unit, without mismatch, systematic) | 0.03 % | 0.015 % at ff_hot | extracted array, tt, ss_cold and ff_hot |
 | element_spread (signoff/array.toml: sigma of element 0's differential error about the three elements' mean, 30 mismatch samples) | 0.085 % | 0.051 % at tt | extracted array |
 | placement_gradient_x, placement_gradient_y (element error per 1 %/um density gradient) | 0.005 | 0, 0 | drawn GDS |
@@ -51,7 +51,7 @@ The project adds rows of its own, from its design review and its crossings:
 | comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 25.5 mV | schematic |
 | total_noise (input-referred noise estimate, .noise of the hold loop and 2kT/C) | 170 uV | 161 uV at ss_hot, 149 uV at tt | transistors, extracted array |
 
-Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). The stretch row dem_sfdr_gain is met over its 40 draws since the model bench resets the scrambler; over 200 pooled draws the median is 5.19 dB, so its margin depends on the seed. `signoff/pending`, which CI prints, is empty: both configurations ended in SIGNOFF PASS.
+Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). Two stretch rows, printed only, are missed. dem_sfdr_gain reads 5.09 dB against 6 dB: its median follows the gain error that the trim leaves, which moved with the hold loop's gain when the OTA was resized for noise (6.27 dB before, and 5.19 dB over 200 pooled draws even then). settling_20msps reads 0.109 % at ss_hot against 0.1 %; the rate modes give 20 MS/s twice the current. Both configurations ended in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one item of the project's own: the comparators' threshold sigma (9.3 mV at tt, 8.7 mV at ss_cold, 9.8 mV at ss_hot, printed by `make comparator-stats` in CI) against the plan's 6 mV, as their pairs are not yet enlarged.
 
 The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate with its shares by device group and the curves. doc/ota_sizing.rst sizes the OTA for noise, settling at the fastest rate and power. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
@@ -65,7 +65,7 @@ Pass the project's own tests:
 
     make test
 
-`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, and `make plots` draws the datasheet's curves from the records of the last `make signoff`. `.ci/run` on a clean clone of de150d9 with an empty HOME took 67.1 CPU minutes (66.3 user, 0.8 system) and 11.8 minutes of wall time on eight cores. One run of the stage bench at tt of commit 782669b, timed once on the same machine, took 657 s, so CI costs 6.1 such runs, under the 7 that lets a two-core machine finish within CI's two hours. This machine's speed varies from hour to hour: a later clean-clone run of 5181757, whose code is the same, took 91.7 CPU minutes, and the same stage run at tt of 782669b, timed again straight after it, took 951 s, again a ratio under 7 (5.8). The bench times below are the CPU times of single runs in that CI run, read per ngspice process.
+`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, `make plots` draws the datasheet's curves from the records of the last `make signoff`, and `make comparator-stats` prints the mean and sigma of the comparators' signed threshold errors from the same records. `.ci/run` on a clean clone of 8d4b366 with an empty HOME took 86.6 CPU minutes (85.8 user, 0.8 system) and 17.2 minutes of wall time on eight cores, of which ngspice took 82.2 minutes. One run of the stage bench at tt of commit 782669b, timed on the same machine at the same time, took 848 s, so CI costs 6.1 such runs, under the 7 that lets a two-core machine finish within CI's two hours. This machine's speed varies from hour to hour (the same stage run took 657 s and 951 s in two earlier timings), so CI and that stage run are timed together. The bench times below are the CPU times of single runs in that CI run, read per ngspice process.
 
 ## Tools
 
@@ -83,22 +83,22 @@ The real-number model (model/) has the stage's pins and computes the held residu
 
 | Bench | Kind | Prints | CPU time of one run in CI |
 |---|---|---|---|
-| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after six warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | 6.1 to 6.4 min, of which the model's block runs take 17 to 24 s |
-| window | deck with `benches/window_post.py`: six warm-up cycles, then an input 12 mV either side of each threshold | residue_peak_pct, cm_error_mv | about 1 min |
-| settle | deck with `benches/settle_post.py`: -FS to +FS step after 0.5 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | 35 s at 10 MHz, 54 s at 20 MHz |
-| trim | command `benches/stage/trim.py` with the production procedure of trim/: the search at 27 C and 1.2 V with DEM frozen (jumps at codes 8, 7 and 6, then further codes until two adjacent ones straddle zero), once a corner, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | 50 s, and 1.5 min for the search once a corner |
-| powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | about 1 min |
+| stage | command `benches/stage/ramp.py`: 100-cycle ramp over 97.5 % of full scale after six warm-up cycles, logic in d_cosim, next-stage load; then the model's block runs and the model on the same input with the transistors' element levels | error_pct, residue_peak_pct, power_mw, ref_dc_ua, cm_error_mv, model_error_pct | 7.9 to 8.4 min with the model's block runs |
+| window | deck with `benches/window_post.py`: six warm-up cycles, then an input 12 mV either side of each threshold | residue_peak_pct, cm_error_mv | 98 to 101 s |
+| settle | deck with `benches/settle_post.py`: -FS to +FS step after 0.5 us of warm-up, read against a hold four times as long | error_pct, nonoverlap_ns, cm_error_mv | 44 to 61 s at 10 MHz, 67 to 72 s at 20 MHz |
+| trim | command `benches/stage/trim.py` with the production procedure of trim/: the search at 27 C and 1.2 V with DEM frozen (jumps at codes 8, 7 and 6, then further codes until two adjacent ones straddle zero), once a corner, then the gain at the chosen code and the run's supply and temperature | gain_error_pct, step_pct, code, cm_error_mv | 49 to 72 s, and 112 to 122 s for the search once a corner |
+| powerup | deck: the stage for 15 cycles from a discharged supply ramp | cm_time_us, cm_error_mv | 74 to 84 s |
 | powerup_slow | deck: the powerup bench with the supply ramped over 10 us, read at cycles 105 to 110; no row, so CI does not run it (`make powerup-slow`) | cm_time_us, cm_error_mv | 4.5 min at ss_cold (outside CI, `/usr/bin/time`) |
-| sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | 55 s |
-| bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | 54 s |
+| sampling | deck with `benches/sampling_post.py`: input gates with their bootstraps, the array's units and top-plate switches, 64 samples of a sine at 31/64 of the clock, 97.5 % of full scale | hd3_dbc, sfdr_db, gate_drive_pct | 68 to 71 s |
+| bootstrap | deck: both bootstraps with the array on a 20 ps step, the p input at the top of its range and the n input 0.2 V beyond it | max_stress_v, over_range_stress_v | 70 s |
 | array_placement (signoff/array.toml) | command `benches/array_placement.py`: main units' positions and neighbours read from the GDS | gradient_x_um, gradient_y_um, neighbours_missing | seconds |
 | loop | deck: hold-phase AC loop gain, differential and common mode, with the array in its hold state | pm_deg, cm_pm_deg, dc_gain_db, ugf_mhz | under 1 s |
 | startup | deck: supply ramp from 0 V with every node discharged | time_us, iref_ua | under 1 s |
-| comparators | deck: ladder and six comparators, each threshold found to 3 mV by a coarse pass of 9 cycles and a fine pass of 3, or by all 27 levels when the passes disagree | threshold_error_mv | 3.5 to 11.5 s; the five of 60 samples that read every level take 10 to 11.5 s |
+| comparators | deck: ladder and six comparators, each threshold found to 3 mV by a coarse pass of 9 cycles and a fine pass of 3, or by all 27 levels when the passes disagree | threshold_error_mv, threshold_shift0_mv to threshold_shift5_mv | 3.6 to 14 s; the samples that read every level take 10 to 14 s |
 | logic | command: scrambler testbench and reset test in Icarus | failures, reset_unknowns, perm_error_pct | not read (no ngspice) |
-| model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | 46 s of ngspice, then the model in Icarus |
+| model | command `benches/model/run.py` at tt: block runs of the hold loop, the input gates and subadc, then the model alone with DEM frozen against the closed form, and 40 drawn sets of unit errors with DEM on and off | spur_error_db, sfdr_gain_db, the thresholds | 57 s of ngspice, then the model in Icarus |
 | flow | command `benches/flow/run.sh`: the stock OpenROAD flow on the scrambler, then timing at the kit's slow and fast corners with 5 % derate | setup_slack_ns, hold_slack_ns, route_violations | not read (no ngspice) |
-| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units, and each device group's share of the OTA's output noise from the devices' densities | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate), noise_share_*_pct | about 3 s |
+| noise | deck with `benches/noise_post.py`: .noise of the hold loop, plus 2kT/C of the sampling units, and each device group's share of the OTA's output noise from the devices' densities | ota_noise_uv, ktc_noise_uv, total_noise_uv (an estimate), noise_share_*_pct | about 1 s |
 | array_units (signoff/array.toml) | deck: AC charge of each unit through the extracted array's own switches | unit_error_pct, feedback_ff | 30 s for the whole configuration, DRC, LVS and extraction included |
 
 Every stage bench (stage, window, settle, trim, powerup) checks the output common mode at each residue it reads and fails when it is more than 20 mV from 0.6 V. Stepped inputs move 10 ns into their cycle, after the previous residue has been read.
