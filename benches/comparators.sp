@@ -93,22 +93,26 @@ Cload5 th5 0 5f
 * 60 samples of tt, ss_cold and ss_hot at half the cost of reltol=1e-4. In the one sample run both
 * ways, one threshold of six moved by one 3 mV step. Trapezoidal steps stopped two ss_cold samples
 * and one ss_hot sample with a time step too small. With a 10 ns maximum step, 13 of 30 such
-* samples read other levels.
-.options method=gear reltol=1e-3
+* samples read other levels. With the larger comparator, reltol=1e-3 alone stopped one ss_cold
+* sample of 60 with a time step too small. A truncation tolerance of 3 (trtol, 7 by default)
+* with a charge tolerance of 3e-14 ran all 60 at the same cost, and read 4 of their 360 thresholds
+* one step away from reltol=5e-4, where reltol=1e-3 alone read 7 of the 354 that it finished.
+.options method=gear reltol=1e-3 trtol=3 chgtol=3e-14
 .save v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 
 .control
 * Each transient runs to 50 ns + 100 ns x edges and is put on the 1 ns print step by linearize,
 * so edge k is read at index 140 + 100 k, 40 ns after lat falls. A transient that stops early, or
-* one that never starts and leaves the previous record current, ends the run.
+* one that never starts and leaves the previous record current, ends the run. Its end is read
+* before linearize, which stretches a stopped transient to the stop time that tran was given.
 
 * coarse pass
 tran 1n 0.95u 0 5n
-linearize v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 if abs(time[length(time) - 1] - 0.95u) > 0.5n
   echo "coarse pass ended early"
   quit 1
 end
+linearize v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 set coarse = $curplot
 
 * last low coarse level of each comparator
@@ -149,16 +153,17 @@ while reading > 0
   end
   reset
   let stop = 50n + 100n*(27 - 24*fine)
-  tran 1n $&stop 0 5n
+  set finish = $&stop
+  tran 1n $finish 0 5n
+  if abs(time[length(time) - 1] - $finish) > 0.5n
+    echo "transient ended early"
+    quit 1
+  end
   linearize v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 
   * first high level in the new plot
   let fine = 1 - $full
   let edges = 27 - 24*fine
-  if abs(time[length(time) - 1] - 50n - 100n*edges) > 0.5n
-    echo "transient ended early"
-    quit 1
-  end
   let reading = 0
   let firsts = vector(6)
   let comparator = 0

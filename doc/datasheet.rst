@@ -146,13 +146,13 @@ Characteristics
      - 100
      - transistors, extracted array
    * - Worst comparator threshold error, 20 mismatch samples (mV)
-     - 25.5
-     - 25.5 (ss_cold)
+     - 13.5
+     - 13.5 (ss_cold)
      - 30
      - schematic
    * - The same at ss_hot, 20 mismatch samples (mV)
      -
-     - 25.5 (ss_hot)
+     - 13.5 (ss_hot)
      - 30 (own row)
      - schematic
    * - Bias start-up time from a supply ramp (us)
@@ -200,7 +200,7 @@ The rebuilt input is (D Vref + r) / 4 through an ideal back end, with Vref = 0.4
 
 The window bench reads the peak residue around the thresholds at an input 12 mV below and 12 mV above each threshold, with DEM running and the trim at code 8. The peak sits at those two inputs for any comparator within 36 mV of its threshold, and a comparator further off would already fail the comparator row's 30 mV.
 
-The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. Both rows read 25.5 mV against 30 mV, at tt, ss_cold and ss_hot alike (design review of the finished stage, R17). The bench also prints each comparator's signed error, and ``make comparator-stats``, which CI runs, gives their mean and sigma over all six comparators of all samples: +0.78 and 9.33 mV at tt, +1.02 and 8.68 mV at ss_cold, +0.80 and 9.77 mV at ss_hot. The plan's sigma of 6 mV is not met yet, and ``signoff/pending`` lists it. The thresholds are read in 3 mV steps, which alone would give a sigma of 0.87 mV.
+The comparators bench finds each threshold to 3 mV in two transients of one run, so both see the same mismatch draw. A coarse pass latches every third level in 9 cycles, and a fine pass steps 3 mV a cycle through the two levels above the last low coarse level. When the passes disagree, all 27 levels are read in a third transient. The locked row draws 20 samples at tt and at ss_cold, and the project's own row comparator_threshold_hot draws 20 at ss_hot, where the same draws read the largest errors. Both rows read 13.5 mV against 30 mV, at tt, ss_cold and ss_hot alike (design review of the finished stage, R17). The bench also prints each comparator's signed error, and ``make comparator-stats``, which CI runs, gives their mean and sigma over all six comparators of all samples: +0.47 and 4.66 mV at tt, +0.38 and 4.26 mV at ss_cold, +0.40 and 4.70 mV at ss_hot, against the 6 mV that puts three sigma inside 20 mV. The input and reference pairs are 10 um2 each, 2.5 times their earlier area, and the latch devices are longer, because the preamplifier's gain of 1.1 to 1.3 leaves the latch's own mismatch in the threshold. Before that resizing the sigma was 9.3, 8.7 and 9.8 mV and the worst error 25.5 mV. The thresholds are read in 3 mV steps, which alone would give a sigma of 0.87 mV.
 
 The bootstrap bench runs both bootstraps with the array on a 20 ps step, because the spikes at the clock edges last 30 to 90 ps and a 1 ns step reads them about 0.1 V low. The p input sits at the top of its range and the n input 0.2 V beyond it. The project's own row bootstrap_stress holds the largest gate-source, gate-drain or drain-source voltage of a bootstrap or input device at ff_cold to 1.5 V, the maximum drain-source voltage that the kit's lv MOS model files state. It read 1.315 V, and 1.48 V with the input beyond full scale, which is printed but not judged (design review of the finished stage, R16). XMOP was widened to hold this stress, which took 14 mV from the gate drive at the top of the range and 0.7 dB from the sampled third harmonic at ss_cold (Design failures, "Bootstrap devices past the kit's drain-source limit").
 

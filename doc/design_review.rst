@@ -154,8 +154,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R17
      - The comparator row never visited ss_hot, and its 4 mV step was coarse.
      - moderate
-     - The project's own row at ss_hot with 20 samples; a 3 mV step. The bench prints each comparator's signed error, and CI prints their mean and sigma (``make comparator-stats``). The resizing for a smaller offset is not done yet, and ``signoff/pending`` lists it.
-     - comparator_threshold_hot 25.5 mV at ss_hot; the locked row 25.5 mV at tt. Sigma 9.3 mV at tt, 8.7 mV at ss_cold, 9.8 mV at ss_hot, against 6 mV.
+     - The project's own row at ss_hot with 20 samples; a 3 mV step. The bench prints each comparator's signed error, and CI prints their mean and sigma (``make comparator-stats``). The input and reference pairs are 10 um2 (2.5 times), with 8 um clock switches, 100 fF integrating caps, 2.4 pF tap decoupling and 0.5 um latch devices.
+     - comparator_threshold_hot 13.5 mV at ss_hot; the locked row 13.5 mV at tt and ss_cold. Sigma 4.7 mV at tt, 4.3 mV at ss_cold, 4.7 mV at ss_hot, against 6 mV; the worst error 13.5 mV.
    * - R18
      - The start-up detector's claim held only for fast supply ramps; the datasheet lacked power sequencing and freeze timing.
      - minor

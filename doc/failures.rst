@@ -320,3 +320,23 @@ Smaller output loads that stopped the slow and cold ramp
 --------------------------------------------------------
 
 With 390 fF on each output in place of 600 fF the residue at 20 MS/s settled to 0.04 % at ss_hot, against 0.11 %, but it read 0.13 % at ss_cold, and the stage ramp at ss_cold stopped with a time step too small 66 ns into the run. The settling at 20 MS/s moves up and down with the load and the corner rather than with the crossover, so the loads stay at 600 fF, and the 20 MS/s figure waits for the rate modes, which give that rate twice the current.
+
+Reference taps lifted by the larger comparator pairs
+----------------------------------------------------
+
+With the 10 um2 input and reference pairs, the channel charge that the pairs give back when lat rises lifted the ladder's taps by 11 to 18 mV at ss_hot behind 600 fF caps and moved the 250 mV thresholds out by 10.5 mV, and 1.5 pF still moved them by 4.5 mV. Each comparator now decouples its two taps with 2.4 pF, which holds the lift to 3 to 6 mV, back under 0.5 mV within 1 ns.
+
+Narrow clock switches under the larger pair current
+---------------------------------------------------
+
+The 4 um clock switches, kept with the 2.5 times larger pairs, took gain from the preamplifier and doubled the offset that the latch devices behind it add to the threshold. They are 8 um now.
+
+Slow latch with 1 um loads
+--------------------------
+
+Latch loads 1 um long took the decision with 1 mV of overdrive to 3.4 ns at ss_hot, at the edge of the time that p2d leaves at the highest rate. The latch devices are 0.5 um long, with their widths raised for matching.
+
+Time step too small in the comparators bench
+--------------------------------------------
+
+With the larger comparator, gear steps at reltol=1e-3 stopped one ss_cold sample of 60 with a time step too small. A truncation tolerance of 3 with chgtol=3e-14 ran all 60 at the same cost, and read 4 of the 360 thresholds one step away from reltol=5e-4.

@@ -25,7 +25,7 @@ Every analog block is a transistor schematic, except the capacitor array, which 
 | cm_phase_margin | 60 deg | 77.4 deg at ss_cold | transistors, extracted array |
 | startup_time | 10 us | 1.03 us at ss_hot | schematic |
 | startup_current | 1 uA | 8.0 uA at ss_cold | schematic |
-| comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 25.5 mV at tt and ss_cold | schematic |
+| comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 13.5 mV at tt and ss_cold | schematic |
 | model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.042 % FS at ss_cold | model against transistors, extracted array |
 | model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.002 dB | model |
 | scrambler_bench, scrambler_reset (one LFSR period) | 0 | 0, 0 | RTL, Icarus |
@@ -48,10 +48,10 @@ The project adds rows of its own, from its design review and its crossings:
 | placement_gradient_x, placement_gradient_y (element error per 1 %/um density gradient) | 0.005 | 0, 0 | drawn GDS |
 | placement_neighbours (main units lacking a unit or dummy beside them) | 0 | 0 | drawn GDS |
 | bootstrap_stress (largest voltage across a bootstrap or input device, 20 ps step) | 1.5 V | 1.315 V at ff_cold (1.48 V with the input 0.2 V beyond full scale, printed) | transistors |
-| comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 25.5 mV | schematic |
+| comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 13.5 mV | schematic |
 | total_noise (input-referred noise estimate, .noise of the hold loop and 2kT/C) | 170 uV | 161 uV at ss_hot, 149 uV at tt | transistors, extracted array |
 
-Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). Two stretch rows, printed only, are missed. dem_sfdr_gain reads 5.09 dB against 6 dB: its median follows the gain error that the trim leaves, which moved with the hold loop's gain when the OTA was resized for noise (6.27 dB before, and 5.19 dB over 200 pooled draws even then). settling_20msps reads 0.109 % at ss_hot against 0.1 %; the rate modes give 20 MS/s twice the current. Both configurations ended in SIGNOFF PASS. `signoff/pending`, which CI prints, holds one item of the project's own: the comparators' threshold sigma (9.3 mV at tt, 8.7 mV at ss_cold, 9.8 mV at ss_hot, printed by `make comparator-stats` in CI) against the plan's 6 mV, as their pairs are not yet enlarged.
+Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). Two stretch rows, printed only, are missed. dem_sfdr_gain reads 5.09 dB against 6 dB: its median follows the gain error that the trim leaves, which moved with the hold loop's gain when the OTA was resized for noise (6.27 dB before, and 5.19 dB over 200 pooled draws even then). settling_20msps reads 0.109 % at ss_hot against 0.1 %; the rate modes give 20 MS/s twice the current. Both configurations ended in SIGNOFF PASS. `signoff/pending`, which CI prints, is empty. The comparators' threshold sigma, which CI prints with `make comparator-stats`, is 4.7 mV at tt, 4.3 mV at ss_cold and 4.7 mV at ss_hot, against the plan's 6 mV.
 
 The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate with its shares by device group and the curves. doc/ota_sizing.rst sizes the OTA for noise, settling at the fastest rate and power. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
