@@ -28,7 +28,7 @@ Rcmi vcmi_src vcmi 50
 * clock through 50 ohm; p1 while it is high
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5*per-100p} {per})
 Rclk clk_src clk 50
-Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic clockgen
+Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic 0 clockgen
 
 * The gate line rides at vin + VDD, so the highest input is the worst. The p side sits at the
 * top of the input range and the n side 0.2 V beyond it; the two bootstraps share nothing but

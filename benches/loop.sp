@@ -18,8 +18,13 @@ Vhigh high_src 0 {vdd}
 Rhigh high_src high 50
 
 * blocks
-Xbias vdd 0 vbp vbn vcmref vcmi vdd bias
-Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp low high ota
+* rate code (01 is 10 MS/s) and power-down off
+.param rate=1
+Vrate0 rate0 0 {vdd*(rate == 1 || rate == 3)}
+Vrate1 rate1 0 {vdd*(rate >= 2)}
+Xmodes vdd 0 rate0 rate1 low pdi pdb l0 l0b l1 l1b l2 l2b l3 l3b modes
+Xbias vdd 0 vbp vbn vcmref vcmi vdd low high bias
+Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
 Xcmfb vdd 0 outp outn vcm vcmref cmc_fb low high high low cmfb
 
 * array in hold: sampling and reset switches open, feedback units closed, every DAC element at
@@ -64,8 +69,10 @@ Lcmc cmc_ota vcmref 1T
 * extracted array failed at ss_cold (singular matrix on the OTA's sense strings) and the
 * transient fallback could settle in a wrong state.
 .nodeset v(vbp)=0.64 v(vbn)=0.36 v(vcmref)=0.63 v(vcmi)=0.30 v(xbias.vg)=0.72 v(xbias.rs)=0.084
-.nodeset v(xota.tail)=0.74 v(xota.o1a)=0.40 v(xota.o1b)=0.40 v(xota.cm1)=0.40 v(xota.ca)=0.19
-.nodeset v(xota.cb)=0.19 v(xota.vcasn)=0.54 v(xota.da)=0.19 v(xota.db)=0.19 v(xota.rc)=0.16
+.nodeset v(xota.tail)=0.74 v(xota.o1a)=0.40 v(xota.o1b)=0.40 v(xota.cm1)=0.40
+.nodeset v(xota.vcasn)=0.54 v(xota.xleg0.ca)=0.19 v(xota.xleg0.cb)=0.19 v(xota.xleg0.da)=0.19
+.nodeset v(xota.xleg0.db)=0.19 v(xota.xleg0.rc)=0.16 v(xota.xleg1.ca)=0.19 v(xota.xleg1.cb)=0.19
+.nodeset v(xota.xleg1.da)=0.19 v(xota.xleg1.db)=0.19 v(xota.xleg1.rc)=0.16
 .nodeset v(xota.ra1)=0.40 v(xota.ra2)=0.40 v(xota.ra3)=0.40 v(xota.ra4)=0.40 v(xota.ra5)=0.40
 .nodeset v(xota.ra6)=0.40 v(xota.ra7)=0.40 v(xota.rb1)=0.40 v(xota.rb2)=0.40 v(xota.rb3)=0.40
 .nodeset v(xota.rb4)=0.40 v(xota.rb5)=0.40 v(xota.rb6)=0.40 v(xota.rb7)=0.40

@@ -23,8 +23,13 @@ Rhigh high_src high 50
 
 * blocks, with the hold loop closed
 * Vnz is a 0 V source in the OTA's positive input, which .noise needs as its input.
-Xbias vdd 0 vbp vbn vcmref vcmi vdd bias
-Xota vdd 0 ota_inp xp outp outn cmc vbp low high ota
+* rate code (01 is 10 MS/s) and power-down off
+.param rate=1
+Vrate0 rate0 0 {vdd*(rate == 1 || rate == 3)}
+Vrate1 rate1 0 {vdd*(rate >= 2)}
+Xmodes vdd 0 rate0 rate1 low pdi pdb l0 l0b l1 l1b l2 l2b l3 l3b modes
+Xbias vdd 0 vbp vbn vcmref vcmi vdd low high bias
+Xota vdd 0 ota_inp xp outp outn cmc vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
 Vnz ota_inp xn dc 0 ac 1
 Xcmfb vdd 0 outp outn vcm vcmref cmc low high high low cmfb
 
@@ -68,8 +73,10 @@ XCS2 cs 0 cap_cmim w=11.55u l=11.55u
 XCS3 cs 0 cap_cmim w=11.55u l=11.55u
 
 .nodeset v(vbp)=0.64 v(vbn)=0.36 v(vcmref)=0.63 v(vcmi)=0.30 v(xbias.vg)=0.72 v(xbias.rs)=0.084
-.nodeset v(xota.tail)=0.74 v(xota.o1a)=0.40 v(xota.o1b)=0.40 v(xota.cm1)=0.40 v(xota.ca)=0.19
-.nodeset v(xota.cb)=0.19 v(xota.vcasn)=0.54 v(xota.da)=0.19 v(xota.db)=0.19 v(xota.rc)=0.16
+.nodeset v(xota.tail)=0.74 v(xota.o1a)=0.40 v(xota.o1b)=0.40 v(xota.cm1)=0.40
+.nodeset v(xota.vcasn)=0.54 v(xota.xleg0.ca)=0.19 v(xota.xleg0.cb)=0.19 v(xota.xleg0.da)=0.19
+.nodeset v(xota.xleg0.db)=0.19 v(xota.xleg0.rc)=0.16 v(xota.xleg1.ca)=0.19 v(xota.xleg1.cb)=0.19
+.nodeset v(xota.xleg1.da)=0.19 v(xota.xleg1.db)=0.19 v(xota.xleg1.rc)=0.16
 .nodeset v(xota.ra1)=0.40 v(xota.ra2)=0.40 v(xota.ra3)=0.40 v(xota.ra4)=0.40 v(xota.ra5)=0.40
 .nodeset v(xota.ra6)=0.40 v(xota.ra7)=0.40 v(xota.rb1)=0.40 v(xota.rb2)=0.40 v(xota.rb3)=0.40
 .nodeset v(xota.rb4)=0.40 v(xota.rb5)=0.40 v(xota.rb6)=0.40 v(xota.rb7)=0.40

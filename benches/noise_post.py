@@ -28,16 +28,16 @@ RECORD_TOLERANCE = 0.03
 # groups of the breakdown by instance path, the first match winning
 GROUPS = (
     ("pair", r"xota\.xm1[ab]"),
-    ("m3", r"xota\.xm3[ab]"),
-    ("m4", r"xota\.xm4[ab]"),
-    ("m5", r"xota\.xm5[ab]"),
-    ("m6", r"xota\.xm6[ab]"),
-    ("m7", r"xota\.xm7[ab]"),
-    ("m8", r"xota\.xm8[ab]"),
+    ("m3", r"xota\.(xleg\d\.)?xm3[ab]"),
+    ("m4", r"xota\.(xleg\d\.)?xm4[ab]"),
+    ("m5", r"xota\.(xleg\d\.)?xm5[ab]"),
+    ("m6", r"xota\.(xleg\d\.)?xm6[ab]"),
+    ("m7", r"xota\.(xleg\d\.)?xm7[ab]"),
+    ("m8", r"xota\.(xleg\d\.)?xm8[ab]"),
     ("zero_resistors", r"xota\.xrz[ab]"),
     ("sense", r"xota\.xr[ab]\d+"),
     ("cmfb", r"xcmfb\..+"),
-    ("bias", r"xbias\..+|xota\.(xmbc|xmbd|xrbc)"),
+    ("bias", r"xbias\..+|xota\.(xleg\d\.)?(xmbc|xmbd|xrbc|xmbs)"),
     ("array", r"xarray\..+"),
 )
 OTHER = "other"

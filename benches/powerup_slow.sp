@@ -28,6 +28,11 @@ Vtrim1 trim1_src 0 0
 Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
+* rate code 01, 10 MS/s
+Vrate0 rate0_src 0 {vdd}
+Vrate1 rate1_src 0 0
+Vpd pd_src 0 0
+
 .options method=trap reltol=1e-3 chgtol=3e-14
 .tran 1n {(first_cycle + 5)*per + 5n} 0 2n uic
 .save v(outp) v(outn) v(xstage.p2e) v(pos0) v(pos1) v(pos2) v(vdd)

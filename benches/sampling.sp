@@ -27,7 +27,7 @@ Rcmi vcmi_src vcmi 50
 * clock through 50 ohm; p1 while it is high
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5*per-100p} {per})
 Rclk clk_src clk 50
-Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic clockgen
+Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic 0 clockgen
 
 * input: 31 periods in 64 samples, 0.39 V peak differential about 0.6 V, through 50 ohm
 Vinp vinp_src 0 sin(0.6 0.195 {fin} 0 0 0)

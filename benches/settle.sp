@@ -33,6 +33,12 @@ Vtrim1 trim1_src 0 0
 Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
+* rate code of the clock: 00 up to 5 MS/s, 01 up to 10, 10 up to 20, 11 above
+.param rate={fs_mhz <= 5 ? 0 : (fs_mhz <= 10 ? 1 : (fs_mhz <= 20 ? 2 : 3))}
+Vrate0 rate0_src 0 {vdd*(rate == 1 || rate == 3)}
+Vrate1 rate1_src 0 {vdd*(rate >= 2)}
+Vpd pd_src 0 0
+
 .options method=trap reltol=1e-3 chgtol=3e-14
 .tran 1n {(warm+4.5)*per+5n} 0 2n uic
 .save v(outp) v(outn) v(xstage.p1) v(xstage.p2) v(xstage.p2e) v(pos0) v(neg0)

@@ -6,10 +6,11 @@ Rdd vdd_src vdd 50
 
 * The probe source carries the reference branch current.
 Vprobe vdd iref_probe 0
-Xbias vdd 0 vbp vbn vcmref vcmi iref_probe bias
+Xbias vdd 0 vbp vbn vcmref vcmi iref_probe 0 vdd bias
 
 * OTA as the load of the bias lines, inputs at vcmi and cmc at its nominal vcmref
-Xota vdd 0 vcmi vcmi outp outn vcmref vbp 0 vdd ota
+* legs of the 10 MS/s rate on
+Xota vdd 0 vcmi vcmi outp outn vcmref vbp 0 vdd vdd 0 vdd 0 0 vdd 0 vdd ota
 XLP1 outp 0 cap_cmim w=11.55u l=11.55u
 XLP2 outp 0 cap_cmim w=11.55u l=11.55u
 XLN1 outn 0 cap_cmim w=11.55u l=11.55u

@@ -35,6 +35,11 @@ Vtrim1 trim1_src 0 0
 Vtrim2 trim2_src 0 0
 Vtrim3 trim3_src 0 {vdd}
 
+* rate code 01, 10 MS/s
+Vrate0 rate0_src 0 {vdd}
+Vrate1 rate1_src 0 0
+Vpd pd_src 0 0
+
 .options method=trap reltol=1e-3 chgtol=5e-14
 .tran 1n {(warm+12)*per+5n} 0 2n uic
 .save v(vinp_src) v(vinn_src) v(outp) v(outn) v(xstage.p1e) v(xstage.p2e) v(code0) v(code1) v(code2)

@@ -1,5 +1,5 @@
 * non-overlapping two-phase clock with early, delayed and latch phases
-.subckt clockgen vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic
+.subckt clockgen vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic pd
 
 * Every delay below is a long-channel inverter followed by a minimum inverter that squares
 * its edge. Long channels track process and temperature better than short ones, which keeps
@@ -11,11 +11,15 @@ XMI1P clkb0 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMI2N clk0 clkb0 vss vss sg13_lv_nmos w=1u l=0.13u
 XMI2P clk0 clkb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* phase 1 latch gate, released by p2 low
+* phase 1 latch gate, released by p2 low and held by pd
+* pd holds both latch gates low, so p1, p2 and their early and delayed phases stay low and every
+* switch of the stage is open. lat then stays high, where the comparators draw no current.
 XM1NA n1 clkb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM1NB n1 p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XM1PA n1s clkb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XM1PB n1 p2 n1s vdd sg13_lv_pmos w=2u l=0.13u
+XM1NC n1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM1PC n1t pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+XM1PA n1s clkb0 n1t vdd sg13_lv_pmos w=3u l=0.13u
+XM1PB n1 p2 n1s vdd sg13_lv_pmos w=3u l=0.13u
 
 * phase 1 non-overlap delay
 XM1A1N a11 n1 vss vss sg13_lv_nmos w=0.3u l=1.05u
@@ -77,11 +81,13 @@ XMCAP c1 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMCBN clk_logic c1 vss vss sg13_lv_nmos w=2u l=0.13u
 XMCBP clk_logic c1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* phase 2 latch gate, released by p1 low
+* phase 2 latch gate, released by p1 low and held by pd
 XM2NA n2 clk0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM2NB n2 p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XM2PA n2s clk0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XM2PB n2 p1 n2s vdd sg13_lv_pmos w=2u l=0.13u
+XM2NC n2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM2PC n2t pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+XM2PA n2s clk0 n2t vdd sg13_lv_pmos w=3u l=0.13u
+XM2PB n2 p1 n2s vdd sg13_lv_pmos w=3u l=0.13u
 
 * phase 2 non-overlap delay
 XM2A1N a21 n2 vss vss sg13_lv_nmos w=0.3u l=1.05u

@@ -1,25 +1,11 @@
 * fully differential two-stage Miller OTA with PMOS inputs
-.subckt ota vdd vss inp inn outp outn cmc vbp p1 p1b
-
-* tail, 24x the 10 uA bias unit (W 8u L 1u)
-* 255 uA holds the crossover near 35 MHz at tt against 1.06 pF of Cc, which sets the noise.
-XMT tail vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+.subckt ota vdd vss inp inn outp outn cmc vbp p1 p1b l0 l0b l1 l1b l2 l2b l3 l3b
 
 * input pair, about 2 uA/um for gm/Id near 12
 * The pair's Cgd, multiplied by the first stage's gain, dominates the summing node's capacitance
 * at low frequency. 150 um of pair gave the same noise and half the loop gain.
 XM1A o1a inp tail tail sg13_lv_pmos w=60u l=0.5u ng=6
 XM1B o1b inn tail tail sg13_lv_pmos w=60u l=0.5u ng=6
-
-* first-stage loads, gates on the average of o1a and o1b
-* The loads and the second-stage devices share one density, so each output device mirrors 1.17x its load.
-XM3A ca cm1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6
-XM3B cb cm1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6
-* The cascodes run at half the replica's density, which lifts ca and cb 40 to 50 mV out of
-* triode. At 2 um long their 1.2 pF on ca and cb let their noise through above 100 MHz and
-* cost 8 degrees of margin at ff and 85 C.
-XM4A o1a vcasn ca vss sg13_lv_nmos w=96u l=1u ng=12
-XM4B o1b vcasn cb vss sg13_lv_nmos w=96u l=1u ng=12
 
 * common-mode sense of the first stage
 * 2 Mohm per side keeps the differential load well below the input pair's gds
@@ -61,30 +47,17 @@ XMCPA o1a p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
 XMCNB o1b p1 cm1 vss sg13_lv_nmos w=1u l=0.13u
 XMCPB o1b p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
 
-* cascode bias, replica of the loads at 10 uA
-* The 15 kohm lift leaves the loads about 30 mV and M5 15 to 25 mV above saturation at every corner.
-XMBC vcasn vbp vdd vdd sg13_lv_pmos w=8u l=1u
-XMBD vcasn vcasn rc vss sg13_lv_nmos w=4u l=1u
-XRBC rc vss vss rppd w=1u l=58u
+* current legs, 0.5, 0.5, 1 and 2 times the 10 MS/s current
+* At 10 MS/s the tail carries 255 uA, which holds the crossover near 35 MHz at tt against 1.06 pF
+* of Cc, and the second stage 150 uA a side, the least that keeps its pole near four times the
+* crossover with CL. The other rates scale every leg's current with the same densities.
+Xleg0 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l0 l0b ota_leg units=1
+Xleg1 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l1 l1b ota_leg units=1
+Xleg2 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l2 l2b ota_leg units=2
+Xleg3 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l3 l3b ota_leg units=4
 
-* second stage, cascoded NMOS common source at 150 uA
-* The second stage's noise at the output grows with its current, so it runs at the least that
-* keeps the second pole near four times the crossover with CL.
-XM5A da o1a vss vss sg13_lv_nmos w=28u l=0.5u ng=6
-XM5B db o1b vss vss sg13_lv_nmos w=28u l=0.5u ng=6
-* At 1.5 um the cascode's lower Vgs gives M5 20 mV more drain voltage, and M6 stays saturated
-* down to 0.39 V of output at ss_hot. Longer cascodes cost CM margin.
-XM6A outp vcasn da vss sg13_lv_nmos w=80u l=1.5u ng=10
-XM6B outn vcasn db vss sg13_lv_nmos w=80u l=1.5u ng=10
-
-* second-stage sources, half fixed, half on cmc
-* A rising output common mode raises cmc and cuts the pull-up, the only inversion in that loop.
-* The fixed half is 2 um long for output resistance. The cmc half stays at 1 um because its gate
-* capacitance divides the CMFB sense caps.
-XM7A outp vbp vdd vdd sg13_lv_pmos w=108u l=2u ng=10
-XM7B outn vbp vdd vdd sg13_lv_pmos w=108u l=2u ng=10
-XM8A outp cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=6
-XM8B outn cmc vdd vdd sg13_lv_pmos w=54u l=1u ng=6
+* cascode bias held low in power-down, when every replica leg is off
+XMVD vcasn l0b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Miller compensation, about 1.06 pF and 0.8 kohm
 * The pair's and the loads' noise at the output falls with 1/Cc. The zero sits near four times

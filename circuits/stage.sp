@@ -1,13 +1,17 @@
 * Geotrim front stage
 .subckt stage vdd vss clk vinp vinn vrefp vrefn vcm vrefp_ladder vrefn_ladder outp outn
 + th0 th1 th2 th3 th4 th5 pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3 clk_logic
++ rate0 rate1 pd
+
+* rate and power-down
+Xmodes vdd vss rate0 rate1 pd pdi pdb l0 l0b l1 l1b l2 l2b l3 l3b modes
 
 * bias and clocks
-Xbias vdd vss vbp vbn vcmref vcmi vdd bias
-Xclock vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic clockgen
+Xbias vdd vss vbp vbn vcmref vcmi vdd pdi pdb bias
+Xclock vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic pdi clockgen
 
 * sub-ADC
-Xsubadc vdd vss lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 subadc
+Xsubadc vdd vss lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 pdb subadc
 
 * element and trim drivers
 Xdrivers vdd vss p1 p1b p2 p2b p2d p2db pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3
@@ -25,7 +29,7 @@ Xarray vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e bootp b
 
 * amplifier
 * The feedback unit closes from outp to xp, so xp is the inverting input of outp.
-Xota vdd vss xn xp outp outn cmc vbp p1 p1b ota
+Xota vdd vss xn xp outp outn cmc vbp p1 p1b l0 l0b l1 l1b l2 l2b l3 l3b ota
 Xcmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b cmfb
 
 * supply decoupling, 9 pF

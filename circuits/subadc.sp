@@ -1,7 +1,10 @@
 * sub-ADC of the front stage
-.subckt subadc vdd vss lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5
+.subckt subadc vdd vss lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 pdb
 
-Xladder vss vrefp_ladder vrefn_ladder tp5 tp3 tp1 tn1 tn3 tn5 ladder
+* ladder, cut from its bottom reference pin in power-down
+* About 30 ohm in series with 32 kohm scales every threshold by 0.1 %, the same for all six.
+Xladder vss vrefp_ladder ladder_bottom tp5 tp3 tp1 tn1 tn3 tn5 ladder
+XMLS ladder_bottom pdb vrefn_ladder vss sg13_lv_nmos w=20u l=0.13u
 
 * comparators, -250 mV to +250 mV
 * The negative thresholds take the taps swapped.

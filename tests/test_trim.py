@@ -518,8 +518,8 @@ def test_missing_kit_fails(tmp_path):
 
 def test_cells_put_the_given_array_among_the_schematics():
     schematics = cells.leaf_schematics()
-    assert [cell for cell, _ in schematics] == ["ota", "cmfb", "bias", "clockgen", "comparator", "ladder",
-                                                "drivers", "array", "bootstrap"]
+    assert [cell for cell, _ in schematics] == ["modes", "ota_leg", "ota", "cmfb", "bias", "clockgen",
+                                                "comparator", "ladder", "drivers", "array", "bootstrap"]
     text = cells.cells_text(".subckt array a b\nC1 a b 1f\n.ends array\n", "extracted.spice", schematics)
     assert folder.subcircuits(text) == {cell for cell, _ in schematics}
     assert "XMFPN" not in text and "C1 a b 1f" in text

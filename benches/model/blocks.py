@@ -150,8 +150,8 @@ AC_EXTRA = """
 * open-loop instances for the swing, second-stage sources at vcmref
 Vswing_hi swing_hi vcmi dc 0.05
 Vswing_lo swing_lo vcmi dc -0.05
-Xswing vdd 0 swing_hi swing_lo swing_p swing_n vcmref vbp low high ota
-Xswing2 vdd 0 swing_lo swing_hi swing2_p swing2_n vcmref vbp low high ota
+Xswing vdd 0 swing_hi swing_lo swing_p swing_n vcmref vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
+Xswing2 vdd 0 swing_lo swing_hi swing2_p swing2_n vcmref vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
 """
 
 AC_PRINTS = """
@@ -193,7 +193,8 @@ end
 if closed_hz > 0
   echo "model_closed_loop_hz = $&closed_hz"
 end
-let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
+let tail = @n.xota.xleg0.xmt.nsg13_lv_pmos[ids] + @n.xota.xleg1.xmt.nsg13_lv_pmos[ids]
+let tail = tail + @n.xota.xleg2.xmt.nsg13_lv_pmos[ids] + @n.xota.xleg3.xmt.nsg13_lv_pmos[ids]
 echo "model_tail_a = $&tail"
 let high_p = op1.v(swing_p)
 let low_n = op1.v(swing_n)
@@ -303,7 +304,7 @@ Vcmi vcmi_src 0 0.3
 Rcmi vcmi_src vcmi 50
 Vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {period_ns / 2 - 0.1:.4f}n {period_ns:.4f}n)
 Rclk clk_src clk 50
-Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic clockgen
+Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db lat latb clk_logic 0 clockgen
 Vinp vinp_src 0 pwl(0 {low} {start}n {low} {apex}n {high} {stop}n {low})
 Rinp vinp_src vinp 50
 Vinn vinn_src 0 pwl(0 {high} {start}n {high} {apex}n {low} {stop}n {high})
@@ -459,7 +460,7 @@ Vinp inp_src 0 pwl({positive})
 Rinp inp_src vinp 50
 Vinn inn_src 0 pwl({negative})
 Rinn inn_src vinn 50
-Xsubadc vdd 0 lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 subadc
+Xsubadc vdd 0 lat vinp vinn vrefp_ladder vrefn_ladder th0 th1 th2 th3 th4 th5 vdd subadc
 .options method=trap reltol=1e-3
 .tran 1n {stop:.3f}n
 .save v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(lat)

@@ -152,6 +152,7 @@ def control_sources(vdd, trim_code, freeze, release_ns):
         for (time_ns, _), before, after in zip(steps[1:], values, values[1:]):
             points.append(f"{time_ns}n {before} {time_ns + 0.1:g}n {after}")
         sources.append(f"Vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})")
+    sources += [f"Vrate0 rate0_src 0 dc {vdd}", "Vrate1 rate1_src 0 dc 0", "Vpd pd_src 0 dc 0"]
     return sources
 
 

@@ -19,12 +19,18 @@ Rrnl vrefn_ladder_src vrefn_ladder 50
 * clock through 50 ohm; p1 while it is high
 Rclk clk_src clk 50
 
+* rate and power-down pins through 50 ohm
+Rrate0 rate0_src rate0 50
+Rrate1 rate1_src rate1 50
+Rpd pd_src pd 50
+
 * input through 50 ohm
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
 
 Xstage vdd 0 clk vinp vinn vrefp vrefn vcm vrefp_ladder vrefn_ladder outp outn
-+ th0 th1 th2 th3 th4 th5 pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3 clk_logic stage
++ th0 th1 th2 th3 th4 th5 pos0 pos1 pos2 neg0 neg1 neg2 trim_q0 trim_q1 trim_q2 trim_q3 clk_logic
++ rate0 rate1 pd stage
 
 * next stage: two 100 fF units a side, sampling our residue in our hold phase
 .subckt next_stage vdd in vcm p2 p2b p1 p1b
