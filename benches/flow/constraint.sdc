@@ -1,5 +1,5 @@
-# DEM scrambler: clk_logic at 20 MHz, th to the element drives within 1 ns
-set clk_period 50.0
+# DEM scrambler: clk_logic at 30 MHz, the top rate, th to the element drives within 1 ns
+set clk_period 33.3
 
 create_clock -name clk_logic -period $clk_period [get_ports clk_logic]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
