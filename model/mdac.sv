@@ -3,11 +3,12 @@
 // The held residue is r = (Csum vs - sum Ci di Vref) / (Cfb + (Csum + Cp) / A) + offset, where
 // Cfb is the feedback unit with the bridged trim units (+ for a set bit, - for a clear one) and
 // Csum = Cfb + C0 + C1 + C2. The output moves to r at the slew limit and then with the loop's
-// single time constant, and it is clipped at the OTA's swing. In p1 the outputs are shorted.
+// single time constant, and it is clipped at the OTA's swing. Outside p2 the outputs sit at vcm
+// (shorted in p1, precharged in power-down).
 module geotrim_mdac #(
     parameter real STEP_NS = 1.0
 ) (
-    input wire p1,
+    input wire p2,
     input real heldp,
     input real heldn,
     input real vrefp,
@@ -86,8 +87,8 @@ module geotrim_mdac #(
 
   // a new target at the start of hold, and from the present level whenever the sample, a level
   // or the trim changes in it
-  always @(negedge p1 or heldp or heldn or pos or neg or trim_q) begin
-    if (!p1) begin
+  always @(posedge p2 or heldp or heldn or pos or neg or trim_q) begin
+    if (p2) begin
       start_level = holding ? level_at($realtime - start_time) : 0.0;
       start_time = $realtime;
       target = settled();
@@ -95,7 +96,7 @@ module geotrim_mdac #(
     end
   end
 
-  always @(posedge p1) begin
+  always @(negedge p2) begin
     holding = 0;
     start_level = 0.0;
     target = 0.0;
@@ -104,7 +105,7 @@ module geotrim_mdac #(
 
   always begin
     #(STEP_NS);
-    if (!p1) drive(level_at($realtime - start_time));
+    if (p2) drive(level_at($realtime - start_time));
   end
 
 endmodule

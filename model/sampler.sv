@@ -55,19 +55,24 @@ module geotrim_sampler (
     return last_vin + ramp * dt - lag + (plate - last_vin + lag) * $exp(-dt / tau);
   endfunction
 
+  // Updates in hold are left out, because the next track phase starts from the input. An update
+  // in the time step of the falling edge can wake after track has fallen but before the edge's
+  // own block, and it must not replace the ramp that the edge extrapolates.
   always @(vin) begin
     if (!started) begin
       plate = vin;
       started = 1;
-    end else if (track && $realtime > last_time) begin
-      spacing = $realtime - last_time;
-      slope = (vin - last_vin) / spacing;
-      plate = plate_after($realtime - last_time, slope);
-    end else if (!track) begin
-      slope = 0.0;
+      last_vin = vin;
+      last_time = $realtime;
+    end else if (track) begin
+      if ($realtime > last_time) begin
+        spacing = $realtime - last_time;
+        slope = (vin - last_vin) / spacing;
+        plate = plate_after($realtime - last_time, slope);
+      end
+      last_vin = vin;
+      last_time = $realtime;
     end
-    last_vin = vin;
-    last_time = $realtime;
   end
 
   // A new track phase starts from the input: the gate settles the plate within a few percent
@@ -76,6 +81,7 @@ module geotrim_sampler (
     plate = vin;
     last_vin = vin;
     last_time = $realtime;
+    slope = 0.0;
   end
 
   // Event times are whole picoseconds, but their differences as reals are not (0.1000000000000227

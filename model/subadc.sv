@@ -1,7 +1,9 @@
-// Sub-ADC: six comparators against fractions of the ladder reference, decided when lat rises.
+// Sub-ADC: six comparators against fractions of the ladder reference, decided when lat rises
+// and cleared by clear.
 `timescale 1ns / 1ps
 module geotrim_subadc (
     input wire lat,
+    input wire clear,
     input real vinp,
     input real vinn,
     input real vrefp_ladder,
@@ -23,9 +25,12 @@ module geotrim_subadc (
     th = 6'b000000;
   end
 
-  always @(posedge lat) begin
-    for (int k = 0; k < 6; k++)
-      th[k] <= (vinp - vinn) > fraction[k] * (vrefp_ladder - vrefn_ladder);
+  always @(posedge lat or posedge clear) begin
+    if (clear)
+      th <= 6'b000000;
+    else
+      for (int k = 0; k < 6; k++)
+        th[k] <= (vinp - vinn) > fraction[k] * (vrefp_ladder - vrefn_ladder);
   end
 
 endmodule

@@ -496,7 +496,7 @@ def model_values():
     """A whole parameter set of the stage model with round numbers."""
     values = dict(CAPACITANCES, c_summing=1.7e-12, dc_gain=5000.0, loop_tau_ns=3.0, slew_v_per_ns=0.4,
                   clip_v=1.0, offset_v=0.0, track_tau0_ns=0.05, track_tau1_ns_per_v=0.0,
-                  track_tau2_ns_per_v2=0.0, track_span_v=0.2, aperture_ns=0.3)
+                  track_tau2_ns_per_v2=0.0, track_span_v=0.2, aperture_ns=0.3, rate_code=1)
     values.update({f"threshold{k}": level / 0.4 for k, level in enumerate(THRESHOLDS)})
     return values
 
@@ -505,7 +505,7 @@ def model_values():
 def test_model_bench_runs_with_its_reset(tmp_path):
     bench = bench_module()
     for freeze in (True, False):
-        rebuilt = bench.model_run(tmp_path, f"run{int(freeze)}", model_values(), 64, 3, freeze, 7)
+        rebuilt = bench.model_run(tmp_path, f"run{int(freeze)}", model_values(), 64, 3, freeze, 1, 7)
         assert len(rebuilt) == 64
         assert max(rebuilt) == pytest.approx(0.39, abs=0.002)
         assert min(rebuilt) == pytest.approx(-0.39, abs=0.002)
@@ -517,7 +517,8 @@ def test_model_bench_without_reset_fails(tmp_path):
     testbench = patched_copy(tmp_path, "spur_tb_no_reset.patch", "benches/model/spur_tb.sv")
     for freeze in (True, False):
         with pytest.raises(blocks.BlockError, match="unknown scrambler state"):
-            bench.model_run(tmp_path, f"run{int(freeze)}", model_values(), 64, 3, freeze, 7, testbench=testbench)
+            bench.model_run(tmp_path, f"run{int(freeze)}", model_values(), 64, 3, freeze, 1, 7,
+                            testbench=testbench)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
@@ -526,7 +527,7 @@ def test_model_bench_catches_a_missing_order(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "SCRAMBLER", patched_copy(tmp_path, "dem_scrambler_order_missing.patch",
                                                           "rtl/dem_scrambler.sv"))
     with pytest.raises(blocks.BlockError, match=r"orders \[3\] never occurred"):
-        bench.model_run(tmp_path, "missing", model_values(), 64, 3, False, 7)
+        bench.model_run(tmp_path, "missing", model_values(), 64, 3, False, 1, 7)
 
 
 def test_order_check():
@@ -588,3 +589,157 @@ def test_pool_runs_and_writes_each_draw(tmp_path, capsys):
     assert "draws = 2" in capsys.readouterr().out
     with pytest.raises(SystemExit):
         pool.main([str(tmp_path / "none"), "--draws", "2", "--folder", str(tmp_path / "pool")])
+
+
+# rate code and power-down
+
+def test_rate_code_of_each_sample_rate():
+    assert [blocks.rate_code(fs) for fs in (5, 10, 20, 30)] == [0, 1, 2, 3]
+    for fs in (40, 15, 0):
+        with pytest.raises(blocks.BlockError):
+            blocks.rate_code(fs)
+
+
+def test_ac_deck_sets_the_rate_code(tmp_path, monkeypatch):
+    for rate in (0, 3):
+        lines = blocks.ac_deck("header.spice", "cells.spice", rate).splitlines()
+        assert lines.count(f".param rate={rate}") == 1
+        assert not any(line.startswith(".param rate=") and line != f".param rate={rate}" for line in lines)
+    with pytest.raises(blocks.BlockError):
+        blocks.ac_deck("header.spice", "cells.spice", 4)
+    # a loop deck that no longer takes the rate
+    copy = tmp_path / "loop.sp"
+    copy.write_text(blocks.LOOP_DECK.read_text().replace(".param rate=1\n", ""))
+    monkeypatch.setattr(blocks, "LOOP_DECK", copy)
+    with pytest.raises(blocks.BlockError, match="one rate"):
+        blocks.ac_deck("header.spice", "cells.spice", 1)
+
+
+class FakeRun:
+    """Stands in for a stage bench's run: the AC deck prints LOOP_OUTPUT and the track deck writes
+    a record with a known lag."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.2
+        self.decks = {}
+
+    def simulate(self, deck):
+        self.decks[deck.name] = deck.read_text()
+        if deck.name == "model_track.sp":
+            table = track_table(lambda x: 0.05, 0.3, 1e-4)
+            rows = zip(*(table[name] for name in blocks.TRACK_COLUMNS))
+            (self.folder / "track.dat").write_text(
+                " ".join(blocks.TRACK_COLUMNS) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n"
+                                                                for row in rows))
+            return ""
+        return LOOP_OUTPUT
+
+
+def test_parameter_file_carries_the_rate_code(tmp_path, kit):
+    (tmp_path / "header.spice").write_text(header(kit))
+    (tmp_path / "cells.spice").write_text(ARRAY)
+    run = FakeRun(tmp_path)
+    values = blocks.stage_parameters(run, tmp_path / "header.spice", tmp_path / "cells.spice", 100.0, 2)
+    assert ".param rate=2\n" in run.decks["model_ac.sp"]
+    assert values["rate_code"] == 2
+    assert values["dc_gain"] == pytest.approx(5000)
+    blocks.write_parameters(tmp_path / "p.txt", values)
+    assert "rate_code 2.000000000e+00" in (tmp_path / "p.txt").read_text().splitlines()
+
+
+def test_deck_rate_code_reads_the_stage_sources(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches" / "stage"))
+    import common
+    (tmp_path / "header.spice").write_text(".lib models mos_tt\n.param vdd=1.2\n")
+    model = tmp_path / "logic.vvp"
+    model.write_text("")
+    monkeypatch.setattr(common, "MODEL", model)
+    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.2")]:
+        monkeypatch.setenv(name, value)
+    run = common.Run()
+    sources = common.control_sources(1.2, 8, freeze=False, release_ns=220)
+    text = run.deck("ramp", "ramp", sources, 1000, 1).read_text()
+    # the stage bench drives code 01, 10 MS/s
+    assert blocks.deck_rate_code(text, 1.2) == 1
+    assert blocks.deck_rate_code(text.replace("rate1_src 0 dc 0", "rate1_src 0 dc 1.2"), 1.2) == 3
+    assert blocks.deck_rate_code(text.replace("rate0_src 0 dc 1.2", "rate0_src 0 dc 0"), 1.2) == 0
+    assert blocks.deck_rate_code(text.replace("rate0_src 0 dc 1.2", "rate0_src 0 dc 0")
+                                 .replace("rate1_src 0 dc 0", "rate1_src 0 dc 1.2"), 1.2) == 2
+    for garbled in (text.replace("Vrate1 rate1_src 0 dc 0\n", ""),
+                    text.replace("rate0_src 0 dc 1.2", "rate0_src 0 dc 0.6"),
+                    text.replace("rate0_src 0 dc 1.2", "rate0_src 0 dc high"),
+                    text + "Vrate0 rate0_src 0 dc 0\n"):
+        with pytest.raises(blocks.BlockError):
+            blocks.deck_rate_code(garbled, 1.2)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_model_runs_only_at_the_rate_code_of_its_parameters(tmp_path):
+    bench = bench_module()
+    assert len(bench.model_run(tmp_path, "same", model_values(), 64, 3, True, 1, 7)) == 64
+    # another code runs with parameters taken at it, and its own period (50 ns at 20 MS/s)
+    twenty = bench.model_run(tmp_path, "twenty", dict(model_values(), rate_code=2), 64, 3, True, 2, 7)
+    assert max(twenty) == pytest.approx(0.39, abs=0.002)
+    assert "$finish called at 3400000 (1ps)" in (tmp_path / "twenty.log").read_text()
+    with pytest.raises(blocks.BlockError, match="rate pins 10, but the parameters were taken at rate code 1"):
+        bench.model_run(tmp_path, "other", model_values(), 64, 3, True, 2, 7)
+    with pytest.raises(blocks.BlockError, match="rate pins 01, but the parameters were taken at rate code 2"):
+        bench.model_run(tmp_path, "other", dict(model_values(), rate_code=2), 64, 3, True, 1, 7)
+    missing = model_values()
+    del missing["rate_code"]
+    with pytest.raises(blocks.BlockError, match="has no rate_code"):
+        bench.model_run(tmp_path, "missing", missing, 64, 3, True, 1, 7)
+    with pytest.raises(blocks.BlockError, match="no rate code"):
+        bench.model_run(tmp_path, "fraction", dict(model_values(), rate_code=1.5), 64, 3, True, 1, 7)
+    with pytest.raises(blocks.BlockError):
+        bench.model_run(tmp_path, "beyond", model_values(), 64, 3, True, 4, 7)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_replay_checks_the_transistors_rate_code(tmp_path):
+    blocks.write_parameters(tmp_path / "p.txt", model_values())
+    (tmp_path / "input.txt").write_text("0 0.1\n1000 0.1\n")
+    (tmp_path / "cycles.txt").write_text("150.0 46.0 0 0 0 0 0 0 8\n250.0 46.0 0 0 1 0 0 0 8\n")
+    testbench = ROOT / "benches" / "model" / "replay_tb.sv"
+    arguments = ["+geotrim_params=p.txt", "+input=input.txt", "+cycles=cycles.txt"]
+    output = blocks.icarus(tmp_path, testbench, "replay", [*arguments, "+rate=1"])
+    (held, first), (_, second) = blocks.replay_residues(output, 2)
+    gain, dac = blocks.loaded_gains(model_values(), 8)
+    assert held == pytest.approx(0.1, abs=1e-6)
+    assert first == pytest.approx(gain * 0.1, abs=1e-5)
+    # element 0 at +1 takes its unit of Vref off
+    assert second == pytest.approx(gain * 0.1 - dac[0] * 0.4, abs=1e-5)
+    with pytest.raises(blocks.BlockError, match="rate pins 11"):
+        blocks.icarus(tmp_path, testbench, "replay", [*arguments, "+rate=3"])
+    with pytest.raises(blocks.BlockError, match="no \\+rate"):
+        blocks.icarus(tmp_path, testbench, "replay", arguments)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
+def test_power_down_holds_the_outputs_at_vcm(tmp_path):
+    blocks.write_parameters(tmp_path / "p.txt", model_values())
+    output = blocks.icarus(tmp_path, ROOT / "tests" / "cases" / "stage_pd_tb.sv", "pd", ["+geotrim_params=p.txt"])
+    probes = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 5:
+            probes[fields[0]] = (float(fields[1]), float(fields[2]), fields[3], fields[4])
+    gain, _ = blocks.loaded_gains(model_values(), 8)
+
+    # 0.1 V in, every element at zero
+    outp, outn, th, clk_logic = probes["hold"]
+    assert outp - outn == pytest.approx(gain * 0.1, abs=1e-5)
+    assert (outp + outn) / 2 == pytest.approx(0.6, abs=1e-9)
+    assert (th, clk_logic) == ("001111", "0")
+
+    for name in ("pd_in_p1", "pd_in_low_half", "pd_in_high_half", "pd_in_hold"):
+        assert probes[name] == (pytest.approx(0.6, abs=1e-9), pytest.approx(0.6, abs=1e-9), "000000", "0"), name
+
+    # released in the clock's high half: p1 and the logic's clock are back, nothing decided yet
+    assert probes["released_in_p1"] == (pytest.approx(0.6, abs=1e-9), pytest.approx(0.6, abs=1e-9), "000000", "1")
+    for name in ("first_hold", "next_hold"):
+        outp, outn, th, clk_logic = probes[name]
+        assert outp - outn == pytest.approx(probes["hold"][0] - probes["hold"][1], abs=1e-6), name
+        assert (th, clk_logic) == ("001111", "0"), name

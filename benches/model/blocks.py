@@ -18,6 +18,8 @@ VCM = 0.6
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 # trim code that the loop deck holds
 LOOP_DECK_CODE = 8
+# sample rate of each rate code (rate1 rate0), MS/s
+RATE_MHZ = (5.0, 10.0, 20.0, 30.0)
 
 
 class BlockError(RuntimeError):
@@ -205,14 +207,43 @@ echo "model_swing_low = $&low_p $&low_n"
 """
 
 
-def ac_deck(header, netlist):
-    """The loop bench's deck, swept from 100 Hz, with an operating point and open-loop copies."""
+def rate_code(fs_mhz):
+    """The rate code whose sample rate is fs_mhz."""
+    for code, rate in enumerate(RATE_MHZ):
+        if abs(fs_mhz - rate) < 1e-9:
+            return code
+    raise BlockError(f"no rate code runs at {fs_mhz:g} MS/s")
+
+
+def deck_rate_code(text, vdd):
+    """The rate code that a stage deck's Vrate0 and Vrate1 sources hold, each at 0 or vdd."""
+    bits = []
+    for bit in range(2):
+        found = re.findall(rf"(?im)^Vrate{bit}\s+\S+\s+0\s+dc\s+(\S+)\s*$", text)
+        if len(found) != 1:
+            raise BlockError(f"the deck has {len(found)} constant sources for rate{bit}")
+        try:
+            level = float(found[0])
+        except ValueError as error:
+            raise BlockError(f"rate{bit} is driven at {found[0]!r}") from error
+        if abs(level) > 0.01 * vdd and abs(level - vdd) > 0.01 * vdd:
+            raise BlockError(f"rate{bit} is driven at {level} V, neither 0 nor {vdd} V")
+        bits.append(int(level > vdd / 2))
+    return bits[0] + 2 * bits[1]
+
+
+def ac_deck(header, netlist, rate):
+    """The loop bench's deck at a rate code, swept from 100 Hz, with an operating point and
+    open-loop copies."""
+    if rate not in range(len(RATE_MHZ)):
+        raise BlockError(f"{rate!r} is no rate code")
     text = LOOP_DECK.read_text()
     text, sweeps = re.subn(r"(?m)^ac dec 20 10k 10g$", "ac dec 20 100 10g", text)
     text, ends = re.subn(r"(?m)^\.endc$", AC_PRINTS + ".endc", text)
     text, saves = re.subn(r"(?m)^\.control$", AC_EXTRA + ".control\nop", text)
-    if sweeps != 4 or ends != 1 or saves != 1:
-        raise BlockError(f"{LOOP_DECK} no longer has the four sweeps and one control block")
+    text, rates = re.subn(r"(?m)^\.param\s+rate\s*=\s*\S+\s*$", f".param rate={rate}", text)
+    if sweeps != 4 or ends != 1 or saves != 1 or rates != 1:
+        raise BlockError(f"{LOOP_DECK} no longer has the four sweeps, one control block and one rate")
     return "\n".join([
         "* hold loop of the stage model: gain, loop gain, crossover, tail current and swing",
         f".include {header}",
@@ -566,15 +597,17 @@ def model_error_pct(transistor, model, full_scale=residue.FULL_SCALE):
     return 100 * max(abs(m - t) for t, m in zip(transistor, model)) / full_scale
 
 
-def stage_parameters(run, header, netlist, period_ns):
-    """Every stage-model parameter but the thresholds: netlist, AC run and track run of this corner."""
+def stage_parameters(run, header, netlist, period_ns, rate):
+    """Every stage-model parameter but the thresholds: netlist, AC run and track run of this corner,
+    the loop at the given rate code. The code goes into the parameters, where the model checks it
+    against its rate pins."""
     netlist_text, header_text = Path(netlist).read_text(), Path(header).read_text()
     capacitances = array_capacitances(netlist_text, header_text)
     miller = miller_capacitance(netlist_text, header_text)
 
     deck = run.folder / "model_ac.sp"
-    deck.write_text(ac_deck(header, netlist))
-    values = dict(capacitances)
+    deck.write_text(ac_deck(header, netlist, rate))
+    values = dict(capacitances, rate_code=rate)
     values.update(loop_parameters(run.simulate(deck), capacitances, miller))
 
     deck = run.folder / "model_track.sp"

@@ -35,8 +35,8 @@ def read_parameters(path):
     return values
 
 
-def one_draw(folder, draw, drawn):
-    return bench.sfdr_gain(folder, f"draw{draw}", drawn)
+def one_draw(folder, draw, drawn, rate):
+    return bench.sfdr_gain(folder, f"draw{draw}", drawn, rate)
 
 
 def main(arguments=None):
@@ -45,6 +45,8 @@ def main(arguments=None):
     parser.add_argument("--draws", type=int, default=200)
     parser.add_argument("--folder", required=True, help="folder for the runs and gains.csv")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--rate", type=int, default=1, choices=range(len(blocks.RATE_MHZ)),
+                        help="rate code of the record's block runs (1, 10 MS/s, by default)")
     options = parser.parse_args(arguments)
     if options.draws < 1 or not 1 <= options.jobs <= 2:
         parser.error("at least one draw, and one or two jobs")
@@ -57,7 +59,8 @@ def main(arguments=None):
         # the same seed as the model bench, so the first draws are the bench's own
         sets = bench.draw_sets(values, sigma, options.draws)
         with ProcessPoolExecutor(options.jobs) as pool:
-            gains = list(pool.map(one_draw, [folder] * len(sets), range(len(sets)), sets))
+            gains = list(pool.map(one_draw, [folder] * len(sets), range(len(sets)), sets,
+                                  [options.rate] * len(sets)))
         with open(folder / "gains.csv", "w") as out:
             out.write("draw,code,sfdr_gain_db\n")
             out.writelines(f"{draw},{blocks.trimmed_code(drawn)},{gain:.3f}\n"

@@ -1,8 +1,9 @@
 // Stage model driven with the inputs and element levels of a transistor run.
 `timescale 1ns / 1ps
 // +input=FILE holds the differential input as "time_ns volts" points of a piecewise-linear
-// source; +cycles=FILE holds "sample_ns hold_ns pos2 pos1 pos0 neg2 neg1 neg0 trim" per cycle.
-// Each cycle's residue is printed at the end of its hold.
+// source; +cycles=FILE holds "sample_ns hold_ns pos2 pos1 pos0 neg2 neg1 neg0 trim" per cycle,
+// and +rate=CODE the rate pins that the transistors had. Each cycle's residue is printed at the end
+// of its hold.
 module replay_tb;
   localparam real VCM = 0.6;
   localparam real VREFP = 0.8;
@@ -13,6 +14,7 @@ module replay_tb;
   real vinp = VCM, vinn = VCM;
   logic [2:0] pos = 3'b000, neg = 3'b000;
   logic [3:0] trim_q = 4'd0;
+  logic [1:0] rate;
   real outp, outn;
   wire [5:0] th;
   wire clk_logic;
@@ -20,7 +22,8 @@ module replay_tb;
   geotrim_stage dut (
       .clk(clk), .vinp(vinp), .vinn(vinn), .vrefp(VREFP), .vrefn(VREFN), .vcm(VCM),
       .vrefp_ladder(VREFP), .vrefn_ladder(VREFN), .outp(outp), .outn(outn), .th(th),
-      .pos(pos), .neg(neg), .trim_q(trim_q), .clk_logic(clk_logic)
+      .pos(pos), .neg(neg), .trim_q(trim_q), .clk_logic(clk_logic),
+      .rate(rate), .pd(1'b0)
   );
 
   real point_time [MAX_POINTS];
@@ -63,7 +66,10 @@ module replay_tb;
     string path;
     int file, count, cycle;
     real sample_time, hold;
-    int p2, p1, p0, n2, n1, n0, code;
+    int p2, p1, p0, n2, n1, n0, code, rate_code;
+    if (!$value$plusargs("rate=%d", rate_code) || rate_code < 0 || rate_code > 3)
+      $fatal(1, "replay: no +rate=CODE from 0 to 3");
+    rate = rate_code[1:0];
     if (!$value$plusargs("cycles=%s", path)) $fatal(1, "replay: no +cycles=FILE");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "replay: cannot open %s", path);

@@ -31,12 +31,15 @@ SEED = 20261222
 CMIM_SIGMA = 0.01
 
 
-def model_run(folder, name, values, samples, signal_bin, freeze, trim_code=TRIM_CODE, testbench=TESTBENCH):
-    """Rebuilt input of each sample of the model with the scrambler."""
+def model_run(folder, name, values, samples, signal_bin, freeze, rate, trim_code=TRIM_CODE, testbench=TESTBENCH):
+    """Rebuilt input of each sample of the model with the scrambler, clocked at rate code rate."""
+    if rate not in range(len(blocks.RATE_MHZ)):
+        raise blocks.BlockError(f"{rate!r} is no rate code")
     blocks.write_parameters(Path(folder) / f"{name}.txt", values)
     output = blocks.icarus(folder, testbench, name,
                            [f"+geotrim_params={name}.txt", f"+samples={samples}", f"+bin={signal_bin}",
-                            f"+amplitude={AMPLITUDE}", f"+freeze={int(freeze)}", f"+trim={trim_code}"],
+                            f"+amplitude={AMPLITUDE}", f"+freeze={int(freeze)}", f"+trim={trim_code}",
+                            f"+rate={rate}", f"+period={1000 / blocks.RATE_MHZ[rate]:.6f}"],
                            extra_sources=[blocks.SCRAMBLER])
     found = {}
     orders = {}
@@ -79,12 +82,12 @@ def draw_sets(values, sigma, count, seed=SEED):
     return sets
 
 
-def sfdr_gain(folder, name, drawn, spectra=None):
+def sfdr_gain(folder, name, drawn, rate, spectra=None):
     """SFDR with DEM on less DEM off for one drawn set, trimmed as production would trim it,
     because a feedback unit's error is a gain error."""
     code = blocks.trimmed_code(drawn)
-    off = model_run(folder, f"{name}_off", drawn, DRAW_SAMPLES, DRAW_BIN, True, code)
-    on = model_run(folder, f"{name}_on", drawn, DRAW_SAMPLES, DRAW_BIN, False, code)
+    off = model_run(folder, f"{name}_off", drawn, DRAW_SAMPLES, DRAW_BIN, True, rate, code)
+    on = model_run(folder, f"{name}_on", drawn, DRAW_SAMPLES, DRAW_BIN, False, rate, code)
     if spectra:
         with open(spectra, "w") as out:
             out.write("bin,dem_off_db,dem_on_db\n")
@@ -97,7 +100,8 @@ def main():
     run = common.Run()
     period = 1000.0 / run.fs_mhz
     try:
-        values = blocks.stage_parameters(run, run.header, run.netlist, period)
+        rate = blocks.rate_code(run.fs_mhz)
+        values = blocks.stage_parameters(run, run.header, run.netlist, period, rate)
         deck = run.folder / "model_subadc.sp"
         deck.write_text(blocks.subadc_deck(run.header, run.netlist, period))
         run.simulate(deck)
@@ -113,14 +117,14 @@ def main():
         given = dict(values)
         for element, error in enumerate(ELEMENT_ERRORS):
             given[f"c_unit{element}"] *= 1 + error
-        model_hd3 = spurs.harmonic_dbc(model_run(run.folder, "spurs", given, SPUR_SAMPLES, SPUR_BIN, True),
+        model_hd3 = spurs.harmonic_dbc(model_run(run.folder, "spurs", given, SPUR_SAMPLES, SPUR_BIN, True, rate),
                                        SPUR_BIN)
         gain, dac_gains = blocks.loaded_gains(given, TRIM_CODE)
         levels = [fraction * residue.VREF for fraction in fractions]
         closed_hd3 = spurs.closed_form_hd3_dbc(AMPLITUDE, gain, spurs.frozen_steps(levels, dac_gains))
 
         # DEM on against off over drawn unit errors
-        gains = [sfdr_gain(run.folder, f"draw{draw}", drawn, run.folder / "spectra.csv" if draw == 0 else None)
+        gains = [sfdr_gain(run.folder, f"draw{draw}", drawn, rate, run.folder / "spectra.csv" if draw == 0 else None)
                  for draw, drawn in enumerate(draw_sets(values, sigma, DRAWS))]
     except (blocks.BlockError, spurs.SpurError, residue.RecordError) as error:
         sys.exit(f"model bench: {error}")

@@ -1,12 +1,12 @@
 // Stage model with the scrambler, sampling a coherent sine; prints each cycle's code and residue.
 `timescale 1ns / 1ps
-// +samples=N and +bin=K set a sine of K periods in N cycles of 100 ns, +amplitude=V its
-// differential peak, +freeze=1 holds the identity permutation, +trim=CODE the trim pins.
+// +samples=N and +bin=K set a sine of K periods in N cycles of +period=NS, +amplitude=V its
+// differential peak, +freeze=1 holds the identity permutation, +trim=CODE the trim pins and
+// +rate=CODE the rate pins.
 module spur_tb;
   localparam real VCM = 0.6;
   localparam real VREFP = 0.8;
   localparam real VREFN = 0.4;
-  localparam real PERIOD = 100.0;
   localparam int WARMUP = 4;
   localparam real PI = 3.14159265358979;
 
@@ -20,11 +20,13 @@ module spur_tb;
   wire [2:0] pos, neg, code;
   wire [3:0] trim_q;
   wire clk_logic;
+  logic [1:0] rate;
 
   geotrim_stage #(.STEP_NS(10.0)) dut (
       .clk(clk), .vinp(vinp), .vinn(vinn), .vrefp(VREFP), .vrefn(VREFN), .vcm(VCM),
       .vrefp_ladder(VREFP), .vrefn_ladder(VREFN), .outp(outp), .outn(outn), .th(th),
-      .pos(pos), .neg(neg), .trim_q(trim_q), .clk_logic(clk_logic)
+      .pos(pos), .neg(neg), .trim_q(trim_q), .clk_logic(clk_logic),
+      .rate(rate), .pd(1'b0)
   );
 
   dem_scrambler logic_core (
@@ -32,22 +34,9 @@ module spur_tb;
       .pos(pos), .neg(neg), .code(code), .trim_q(trim_q)
   );
 
-  int samples, signal_bin, frozen, trim_code;
-  real amplitude;
+  int samples, signal_bin, frozen, trim_code, rate_code;
+  real amplitude, period;
   int order_count [6];
-
-  // input, updated every 10 ns
-  initial begin
-    if (!$value$plusargs("samples=%d", samples) || !$value$plusargs("bin=%d", signal_bin)
-        || !$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("freeze=%d", frozen)
-        || !$value$plusargs("trim=%d", trim_code))
-      $fatal(1, "spur_tb: needs +samples +bin +amplitude +freeze +trim");
-    forever begin
-      vinp = VCM + amplitude / 2 * $sin(2 * PI * signal_bin * ($realtime / PERIOD - WARMUP) / samples);
-      vinn = 2 * VCM - vinp;
-      #10;
-    end
-  end
 
   // rst_n starts unknown and falls after 1 ns, because a level given in its declaration raises no
   // event for the asynchronous reset. It stays low over the first rising edge of clk_logic.
@@ -56,7 +45,7 @@ module spur_tb;
     freeze = frozen[0];
     trim = trim_code[3:0];
     @(posedge clk_logic);
-    #(PERIOD / 4) rst_n = 1'b1;
+    #(period / 4) rst_n = 1'b1;
   end
 
   // ordering of the one-hot ranks, numbered as in the scrambler's rank table
@@ -76,10 +65,28 @@ module spur_tb;
 
   initial begin
     int order;
+    if (!$value$plusargs("samples=%d", samples) || !$value$plusargs("bin=%d", signal_bin)
+        || !$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("freeze=%d", frozen)
+        || !$value$plusargs("trim=%d", trim_code) || !$value$plusargs("period=%f", period)
+        || !$value$plusargs("rate=%d", rate_code))
+      $fatal(1, "spur_tb: needs +samples +bin +amplitude +freeze +trim +period +rate");
+    if (!(period > 0) || rate_code < 0 || rate_code > 3)
+      $fatal(1, "spur_tb: period %f ns, rate code %0d", period, rate_code);
+    rate = rate_code[1:0];
+
+    // input, updated every 10 ns
+    fork
+      forever begin
+        vinp = VCM + amplitude / 2 * $sin(2 * PI * signal_bin * ($realtime / period - WARMUP) / samples);
+        vinn = 2 * VCM - vinp;
+        #10;
+      end
+    join_none
+
     for (int cycle = 0; cycle < WARMUP + samples; cycle++) begin
       // sampling edge at the middle of the cycle, read at the end of hold
-      #(PERIOD / 2) clk = 1'b0;
-      #(PERIOD / 2 - 1);
+      #(period / 2) clk = 1'b0;
+      #(period / 2 - 1);
 
       // scrambler state and drives
       if ((^{logic_core.state, logic_core.perm, logic_core.rank[0], logic_core.rank[1], logic_core.rank[2],

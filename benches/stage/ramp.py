@@ -43,7 +43,7 @@ def main():
     with open(run.folder / "ramp_cycles.csv", "w") as out:
         out.write("vin,code,residue\n")
         out.writelines(f"{vin:.6f},{code},{r:.6f}\n" for vin, code, r in records)
-    model = model_residues(run, table, records, points, period)
+    model = model_residues(run, deck, table, records, points, period)
     with open(run.folder / "model_cycles.csv", "w") as out:
         out.write("vin,code,residue,model_residue\n")
         out.writelines(f"{vin:.6f},{code},{r:.6f},{m:.6f}\n" for (vin, code, r), m in zip(records, model))
@@ -58,13 +58,15 @@ def main():
     print(f"model_error_pct = {blocks.model_error_pct([r for _, _, r in records], model):.5f}")
 
 
-def model_residues(run, table, records, points, period):
+def model_residues(run, deck, table, records, points, period):
     """The stage model's residue in each cycle, for the transistors' input and element levels.
 
-    Its parameters come from this corner's netlist and block runs; its thresholds from this ramp.
+    Its parameters come from this corner's netlist and block runs at the rate code that the deck
+    drove; its thresholds from this ramp.
     """
     try:
-        values = blocks.stage_parameters(run, run.header, run.netlist, period)
+        rate = blocks.deck_rate_code(deck.read_text(), run.vdd)
+        values = blocks.stage_parameters(run, run.header, run.netlist, period, rate)
         values.update({f"threshold{k}": fraction for k, fraction in enumerate(blocks.ramp_thresholds(records))})
         blocks.write_parameters(run.folder / "model_params.txt", values)
 
@@ -77,7 +79,7 @@ def model_residues(run, table, records, points, period):
             for (sample, read), (pos, neg) in zip(instants, levels)))
         output = blocks.icarus(run.folder, common.ROOT / "benches" / "model" / "replay_tb.sv", "replay",
                                ["+geotrim_params=model_params.txt", "+input=model_input.txt",
-                                "+cycles=model_cycles.txt"])
+                                "+cycles=model_cycles.txt", f"+rate={rate}"])
         return [r for _, r in blocks.replay_residues(output, len(records))]
     except (blocks.BlockError, residue.RecordError) as error:
         sys.exit(f"stage model: {error}")

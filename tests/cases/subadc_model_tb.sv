@@ -6,7 +6,7 @@ module subadc_model_tb;
   wire [5:0] th;
   real levels [4] = '{-0.3, 0.0, 0.18, 0.21};
 
-  geotrim_subadc dut (.lat(lat), .vinp(vinp), .vinn(vinn), .vrefp_ladder(0.8), .vrefn_ladder(0.4), .th(th));
+  geotrim_subadc dut (.lat(lat), .clear(1'b0), .vinp(vinp), .vinn(vinn), .vrefp_ladder(0.8), .vrefn_ladder(0.4), .th(th));
 
   initial begin
     for (int k = 0; k < 4; k++) begin
