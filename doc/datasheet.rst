@@ -353,6 +353,8 @@ The model (model/) has the stage's pins, with real-valued analog ports, and read
 
 where Cfb is the feedback unit with the bridged trim units (+ for a set bit, - for a clear one), Csum = Cfb + C0 + C1 + C2, Cp is the summing node's capacitance and A the OTA's gain. The output moves to r at the slew limit and then with the hold loop's single time constant, and it is clipped at the OTA's swing. The chip's scrambler (rtl/dem_scrambler.sv itself) connects between th and pos/neg as it does around the transistors. ``make model`` compiles the model with the scrambler in Icarus.
 
+The model has the rate[1:0] and pd pins too. Its parameters hold at one rate code (00 to 11 for 5, 10, 20 and 30 MS/s), because the AC run of the hold loop sets the loop deck's rate parameter to that code, and the code is written into the parameter file as rate_code. At the start of every hold the model compares its rate pins with that code and stops with $fatal if they differ, so no run uses another rate's loop. The stage bench takes the code from the rate sources of its own deck (01), and the model bench from its sample rate (10 MS/s, code 01). In power-down both clock phases are low, as in the clock generator: the outputs sit at vcm, th is cleared and clk_logic stays low. On release the phase that the clock is in begins. The stage's own wake-up (bias and common-mode precharge) is not modelled, so the first residues after a release say nothing about the transistors.
+
 The model carries no figure of its own. Every parameter comes from block runs at the corner, in the bench that uses the model, through the file given by ``+geotrim_params=``:
 
 .. list-table::
