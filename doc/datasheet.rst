@@ -21,7 +21,13 @@ Pins
      - 1.14 to 1.26 V, with 9 pF of decoupling inside the stage
    * - clk
      - input
-     - 10 MHz square wave; the stage samples while it is high (p1)
+     - square wave at the sample rate (5, 10, 20 or 30 MHz); the stage samples while it is high (p1)
+   * - rate1, rate0
+     - input, static
+     - rate code: 00 for 5 MS/s, 01 for 10 MS/s, 10 for 20 MS/s and 11 for 30 MS/s; the OTA's current is 0.5, 1, 2 and 4 times that of 10 MS/s
+   * - pd
+     - input, static
+     - power-down while high; every bias branch and the start-up off, every switch open, outputs held at vcm
    * - vinp, vinn
      - input
      - 0.6 V common mode, 0.8 V differential full scale
@@ -59,7 +65,7 @@ Operating conditions
    * - Temperature
      - 0 to 85 C
    * - Clock
-     - 10 MHz, 50 % duty cycle, from a 50 ohm source with 100 ps edges
+     - 5, 10, 20 or 30 MHz with the matching rate code, 50 % duty cycle, from a 50 ohm source with 100 ps edges
    * - Reference and input sources
      - 50 ohm each
    * - Load on outp and outn
@@ -73,6 +79,8 @@ Timing
 ------
 
 The clock generator derives every phase from clk. p1 follows clk high and p2 clk low, with a non-overlap of 0.67 ns at ff_cold to 1.26 ns at ss_hot (settle bench). p1e falls ahead of p1 and sets the sampling instant, and lat rises with it, so the comparators decide on the same sample. p2d, a delayed copy of p2, engages the DAC once the comparators and the scrambler have settled (the scrambler's worst path from th to pos or neg is 0.95 ns at the kit's slow Liberty corner with 5 % derate). The residue is read when p2e falls at the end of the hold, and the next stage samples it then. A trim code written on trim[3:0] takes effect at the next p1. Like trim[3:0], freeze is sampled on the rising edge of clk_logic at the start of p1. When it is high at an edge, the LFSR holds its state and the elements take the identity order (element k at rank k) in the cycle that the edge starts, and the first edge after freeze falls resumes the scrambling from the held state. rst_n acts at once, without the clock, and th reaches pos and neg through gates alone.
+
+The clock generator's delays are the same at every rate, so the top rate sets the budget. The timing bench runs the clock generator at 30 MHz with one comparator deciding 1 mV either side of its threshold every cycle. The slower decision takes 1.37 ns at tt and 2.08 ns at ss_hot, more than the 1 ns that the plan gave it, but p2d's long-channel delay slows down with it. With the scrambler's 0.95 ns added, p2d still rises 0.48 ns later at ff_cold, 0.86 ns at tt, 1.00 ns at ss_cold and 1.45 ns at ss_hot (own row decision_slack, at least 0.3 ns at ff_cold and ss_hot). The DAC then has 11.9 ns at ss_hot until p2e falls (14.0 ns at ff_cold). These figures come from one run of the timing bench at each corner on the schematic clock generator and comparator (``signoff sim``, commit e0b256e). The scrambler's flow is constrained with clk_logic at 30 MHz, and its worst path is still the 1 ns bound from th to pos and neg.
 
 Characteristics
 ---------------
