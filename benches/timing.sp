@@ -37,7 +37,7 @@ Cwire th 0 5f
 
 .options method=trap reltol=1e-3
 .tran 20p {(warm+cycles+0.5)*per} 0 20p uic
-.save v(lat) v(p2) v(p2d) v(p2e) v(p1) v(th)
+.save v(lat) v(p2) v(p2d) v(p2e) v(p1) v(p1e) v(th)
 
 .control
 run
@@ -46,6 +46,7 @@ let slowest = 0
 let margin = 1
 let window = 1
 let nonoverlap = 1
+let lead = 1
 let missing = 0
 let cycle = warm
 while cycle < warm + cycles
@@ -59,16 +60,20 @@ while cycle < warm + cycles
   let p1_fall = -1
   let p2d_rise = -1
   let p2e_fall = -1
+  let p1e_fall = -1
+  let p2_fall = -1
   meas tran lat_rise when v(lat)=$&half rise=1 from=$&start
   meas tran th_move when v(th)=$&half cross=1 from=$&lat_rise
   meas tran p1_fall when v(p1)=$&half fall=1 from=$&start
   meas tran p2_rise when v(p2)=$&half rise=1 from=$&start
   meas tran p2d_rise when v(p2d)=$&half rise=1 from=$&start
   meas tran p2e_fall when v(p2e)=$&half fall=1 from=$&p2d_rise
+  meas tran p1e_fall when v(p1e)=$&half fall=1 from=$&start
+  meas tran p2_fall when v(p2)=$&half fall=1 from=$&p2d_rise
   if lat_rise < start or th_move < lat_rise or p1_fall < start or p2_rise < p1_fall
     let missing = missing + 1
   end
-  if p2d_rise < start or p2e_fall < p2d_rise or p2e_fall > stop + per / 2
+  if p2d_rise < start or p2e_fall < p2d_rise or p2e_fall > stop + per / 2 or p1e_fall < start or p2_fall < p2e_fall
     let missing = missing + 1
   end
 
@@ -89,6 +94,12 @@ while cycle < warm + cycles
   if gap < nonoverlap
     let nonoverlap = gap
   end
+  if p1_fall - p1e_fall < lead
+    let lead = p1_fall - p1e_fall
+  end
+  if p2_fall - p2e_fall < lead
+    let lead = p2_fall - p2e_fall
+  end
   let cycle = cycle + 1
 end
 
@@ -99,10 +110,12 @@ else
   let p2d_margin_ns = margin * 1e9
   let dac_window_ns = window * 1e9
   let nonoverlap_ns = nonoverlap * 1e9
+  let lead_ns = lead * 1e9
   echo "decision_ns = $&decision_ns"
   echo "p2d_margin_ns = $&p2d_margin_ns"
   echo "dac_window_ns = $&dac_window_ns"
   echo "nonoverlap_ns = $&nonoverlap_ns"
+  echo "lead_ns = $&lead_ns"
 end
 .endc
 .end
