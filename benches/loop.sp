@@ -2,7 +2,7 @@
 
 * supply, references and hold-phase clocks through 50 ohm
 Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 50
+Rdd vdd_src vdd 1
 Vrp vrefp_src 0 0.8
 Rrp vrefp_src vrefp 50
 Vrn vrefn_src 0 0.4
@@ -80,6 +80,52 @@ Lcmc cmc_ota vcmref 1T
 .nodeset v(xcmfb.ready)=1.09 v(xcmfb.start)=0 v(xcmfb.startb)=1.17
 
 .control
+* Vds - Vdsat of the on legs' loads M3, cascodes M4, M5, M6 and tails
+* The legs that are on are read from the decoder's outputs, so a wrong code shows here.
+op
+foreach group 3 4 5 6 7
+  let worst = 1
+  let legs_on = 0
+  foreach leg 0 1 2 3
+    if v(l$leg) > v(vdd) / 2
+      let legs_on = legs_on + 1
+      if $group = 7
+        let margin = @n.xota.xleg{$leg}.xmt.nsg13_lv_pmos[vds] - @n.xota.xleg{$leg}.xmt.nsg13_lv_pmos[vdss]
+        if margin < worst
+          let worst = margin
+        end
+      else
+        foreach side a b
+          let margin = @n.xota.xleg{$leg}.xm{$group}{$side}.nsg13_lv_nmos[vds] - @n.xota.xleg{$leg}.xm{$group}{$side}.nsg13_lv_nmos[vdss]
+          if margin < worst
+            let worst = margin
+          end
+        end
+      end
+    end
+  end
+  let worst_mv = 1e3 * worst
+  if legs_on = 0
+    echo "no OTA leg is on"
+  else
+    if $group = 3
+      echo "load_margin_mv = $&worst_mv"
+    end
+    if $group = 4
+      echo "cascode_margin_mv = $&worst_mv"
+    end
+    if $group = 5
+      echo "m5_margin_mv = $&worst_mv"
+    end
+    if $group = 6
+      echo "m6_margin_mv = $&worst_mv"
+    end
+    if $group = 7
+      echo "tail_margin_mv = $&worst_mv"
+    end
+  end
+end
+
 save v(ota_inp) v(ota_inn) v(xp) v(xn) v(outp) v(outn) i(vzp) i(vzn) v(cmc_ota) v(cmc_fb) i(vzc)
 
 * differential, voltage then current injection

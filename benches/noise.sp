@@ -6,7 +6,7 @@
 
 * supply, references and hold-phase clocks through 50 ohm
 Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 50
+Rdd vdd_src vdd 1
 Vrp vrefp_src 0 0.8
 Rrp vrefp_src vrefp 50
 Vrn vrefn_src 0 0.4

@@ -2,14 +2,14 @@
 .subckt cmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b
 
 * sense capacitors, 60 fF
-XCSP outp cmc cap_cmim w=6.3u l=6.3u
-XCSN outn cmc cap_cmim w=6.3u l=6.3u
+XCSP outp cmc cap_cmim w=10u l=10u
+XCSN outn cmc cap_cmim w=10u l=10u
 
 * refresh set one, across the sense caps on p1, charged on p2
 * 120 fF, twice the sense caps, because M8's 1 pF gate load on cmc slows the refresh. With 30 fF a
 * common-mode error decayed about 0.85 a cycle, with 120 fF about 0.5.
-XC1P a1p b1p cap_cmim w=8.9u l=8.9u
-XC1N a1n b1n cap_cmim w=8.9u l=8.9u
+XC1P a1p b1p cap_cmim w=14.1u l=14.1u
+XC1N a1n b1n cap_cmim w=14.1u l=14.1u
 XN1PV a1p p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XP1PV a1p p2b vcm vdd sg13_lv_pmos w=0.5u l=0.13u
 XN1PR b1p p2 vcmref vss sg13_lv_nmos w=0.5u l=0.13u
@@ -28,8 +28,8 @@ XN1NC b1n p1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
 XP1NC b1n p1b cmc vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * refresh set two, across the sense caps on p2, charged on p1
-XC2P a2p b2p cap_cmim w=8.9u l=8.9u
-XC2N a2n b2n cap_cmim w=8.9u l=8.9u
+XC2P a2p b2p cap_cmim w=14.1u l=14.1u
+XC2N a2n b2n cap_cmim w=14.1u l=14.1u
 XN2PV a2p p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 XP2PV a2p p1b vcm vdd sg13_lv_pmos w=0.5u l=0.13u
 XN2PR b2p p1 vcmref vss sg13_lv_nmos w=0.5u l=0.13u
@@ -71,9 +71,9 @@ XMI2P startb start vdd vdd sg13_lv_pmos w=1u l=0.13u
 * 85 C, 1.14 V, where vcmref is still 30 mV high at release), and the refresh caps remove it.
 XNCC cmc start vcmref vss sg13_lv_nmos w=1u l=0.13u
 XPCC cmc startb vcmref vdd sg13_lv_pmos w=1u l=0.13u
-XNOP outp start vcm vss sg13_lv_nmos w=2u l=0.13u
-XPOP outp startb vcm vdd sg13_lv_pmos w=4u l=0.13u
-XNON outn start vcm vss sg13_lv_nmos w=2u l=0.13u
-XPON outn startb vcm vdd sg13_lv_pmos w=4u l=0.13u
+XNOP outp start vcm vss sg13_lv_nmos w=8u l=0.13u
+XPOP outp startb vcm vdd sg13_lv_pmos w=16u l=0.13u
+XNON outn start vcm vss sg13_lv_nmos w=8u l=0.13u
+XPON outn startb vcm vdd sg13_lv_pmos w=16u l=0.13u
 
 .ends cmfb

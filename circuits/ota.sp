@@ -51,27 +51,35 @@ XMCPB o1b p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
 * At 10 MS/s the tail carries 255 uA, which holds the crossover near 35 MHz at tt against 1.06 pF
 * of Cc, and the second stage 150 uA a side, the least that keeps its pole near four times the
 * crossover with CL. The other rates scale every leg's current with the same densities.
-Xleg0 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l0 l0b ota_leg units=1
-Xleg1 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l1 l1b ota_leg units=1
-Xleg2 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l2 l2b ota_leg units=2
-Xleg3 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l3 l3b ota_leg units=4
+Xleg0 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l0 l0b ota_leg units=1 first=1
+Xleg1 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l1 l1b ota_leg units=1 first=1
+Xleg2 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l2 l2b ota_leg units=2 first=0.5
+Xleg3 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l3 l3b ota_leg units=2 first=0.25
 
 * cascode bias held low in power-down, when every replica leg is off
 XMVD vcasn l0b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* cascode bias decoupling, 5 pF
+*XCVN vcasn vss cap_cmim w=57.7u l=57.7u
 
 * Miller compensation, about 1.06 pF and 0.8 kohm
 * The pair's and the loads' noise at the output falls with 1/Cc. The zero sits near four times
 * the crossover. A larger zero resistor leaves the second stage without local feedback above
 * 100 MHz, where its sources' noise then peaked.
-XCCA o1a za cap_cmim w=26.5u l=26.5u
+XCCA o1a za cap_cmim w=20u l=20u
 XRZA za outp vss rppd w=2u l=6u
-XCCB o1b zb cap_cmim w=26.5u l=26.5u
+XCCB o1b zb cap_cmim w=20u l=20u
 XRZB zb outn vss rppd w=2u l=6u
+XCSA ya za cap_cmim w=17.5u l=17.5u
+XCSB yb zb cap_cmim w=17.5u l=17.5u
+XSCA o1a l3b ya vss sg13_lv_nmos w=10u l=0.13u
+XSCB o1b l3b yb vss sg13_lv_nmos w=10u l=0.13u
+XSCC ya l3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSCD yb l3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * output load, 600 fF a side
 * It takes the second stage's noise above the crossover down by about a fifth, at 3 to 5 degrees
 * of margin.
-XCLA outp vss cap_cmim w=20u l=20u
-XCLB outn vss cap_cmim w=20u l=20u
+XCLA outp vss cap_cmim w=14.1u l=14.1u
+XCLB outn vss cap_cmim w=14.1u l=14.1u
 
 .ends ota
