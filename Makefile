@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool powerup-slow comparator-stats clean
+.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool powerup-slow powerdown-grid comparator-stats clean
 
 all: rtl model layout
 
@@ -87,6 +87,14 @@ dem-pool:
 POWERUP_CORNER ?= ss_cold
 powerup-slow: rtl layout
 	signoff sim $(CONFIG) powerup_slow --corner $(POWERUP_CORNER) --out build/powerup_slow/$(POWERUP_CORNER)
+
+# wake-up and power-down current at every corner and rate, one run at a time, outside CI; a failed
+# run is listed in the table and fails the target
+POWERDOWN_DIR ?= build/powerdown_grid
+powerdown-grid: rtl layout
+	-signoff sim $(CONFIG) powerdown --corner tt,ss_hot,ss_cold,ff_cold --at fs_mhz=5,10,20,30 -j 1 --out $(POWERDOWN_DIR)
+	$(PYTHON) benches/powerdown_grid.py $(POWERDOWN_DIR)/spec/powerdown doc/powerdown_grid.txt \
+		--commit "$$(git describe --always --dirty)"
 
 $(TRIM_DIR)/array.spice: build/layout/array.gds
 	signoff extract $(CONFIG) array --out $(TRIM_DIR)/extract --to $(TRIM_DIR)
