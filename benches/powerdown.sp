@@ -32,8 +32,10 @@ Vpd pd_src 0 pwl(0 0 100n {vdd} {release1} {vdd} {release1+100p} 0
 Vinp vinp_src 0 0.64
 Vinn vinn_src 0 0.56
 
-* logic held in reset for two cycles, DEM running, trim at mid code
-Vrst rst_src 0 pwl(0 0 {2*per+20n} 0 {2*per+20.1n} {vdd})
+* logic held in reset for two cycles after the first release, DEM running, trim at mid code
+* rst_n starts low, so the co-simulated scrambler sees no falling edge and resets only on an edge
+* of clk_logic, which stands still in power-down.
+Vrst rst_src 0 pwl(0 0 {release1+2*per+20n} 0 {release1+2*per+20.1n} {vdd})
 Vfreeze freeze_src 0 0
 Vtrim0 trim0_src 0 0
 Vtrim1 trim1_src 0 0

@@ -5,9 +5,14 @@
 * its edge. Long channels track process and temperature better than short ones, which keeps
 * the non-overlap between 0.5 ns (ff_cold) and 1.5 ns (ss_hot).
 
-* clock input
+* clock input, held in power-down
+* A NOR of clk and pd holds clkb0 low in power-down, so nothing behind it toggles with the
+* running clock. With a plain inverter the clock buffers drew 0.23 uA per 10 MHz at tt, 0.72 uA
+* of the 0.88 uA in power-down at 30 MS/s. The series PMOS are twice as wide to keep the edge.
 XMI1N clkb0 clk vss vss sg13_lv_nmos w=1u l=0.13u
-XMI1P clkb0 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMI1M clkb0 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMI1Q clkp pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMI1P clkb0 clk clkp vdd sg13_lv_pmos w=4u l=0.13u
 XMI2N clk0 clkb0 vss vss sg13_lv_nmos w=1u l=0.13u
 XMI2P clk0 clkb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
