@@ -1,6 +1,7 @@
 * hold-phase loop gain of the OTA with its CMFB and the array, differential and common mode
 
-* supply, references and hold-phase clocks through 50 ohm
+* supply through 1 ohm, as in the stage's fixture, references and hold-phase clocks through 50 ohm
+* Through 50 ohm the supply lost 75 mV at 30 MS/s, where the OTA draws 1.5 mA.
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Vrp vrefp_src 0 0.8
@@ -22,9 +23,9 @@ Rhigh high_src high 50
 .param rate=1
 Vrate0 rate0 0 {vdd*(rate == 1 || rate == 3)}
 Vrate1 rate1 0 {vdd*(rate >= 2)}
-Xmodes vdd 0 rate0 rate1 low pdi pdb l0 l0b l1 l1b l2 l2b l3 l3b modes
+Xmodes vdd 0 rate0 rate1 low pdi pdb l1 l1b l2 l2b l3 l3b modes
 Xbias vdd 0 vbp vbn vcmref vcmi vdd low high bias
-Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
+Xota vdd 0 ota_inp ota_inn outp outn cmc_ota vbp low high pdb pdi l1 l1b l2 l2b l3 l3b ota
 Xcmfb vdd 0 outp outn vcm vcmref cmc_fb low high high low cmfb
 
 * array in hold: sampling and reset switches open, feedback units closed, every DAC element at
@@ -81,13 +82,18 @@ Lcmc cmc_ota vcmref 1T
 
 .control
 * Vds - Vdsat of the on legs' loads M3, cascodes M4, M5, M6 and tails
-* The legs that are on are read from the decoder's outputs, so a wrong code shows here.
+* The legs that are on are read from their enables (pdb for leg 0), so a wrong code shows here.
 op
 foreach group 3 4 5 6 7
   let worst = 1
   let legs_on = 0
   foreach leg 0 1 2 3
-    if v(l$leg) > v(vdd) / 2
+    if $leg = 0
+      let enable = v(pdb)
+    else
+      let enable = v(l$leg)
+    end
+    if enable > v(vdd) / 2
       let legs_on = legs_on + 1
       if $group = 7
         let margin = @n.xota.xleg{$leg}.xmt.nsg13_lv_pmos[vds] - @n.xota.xleg{$leg}.xmt.nsg13_lv_pmos[vdss]

@@ -4,7 +4,8 @@
 * noise is an estimate: the OTA's hold-phase output noise from .noise with the loop closed, plus
 * the 2kT/C that the sampling network leaves (benches/noise_post.py adds them up).
 
-* supply, references and hold-phase clocks through 50 ohm
+* supply through 1 ohm, as in the stage's fixture, references and hold-phase clocks through 50 ohm
+* Through 50 ohm the supply lost 75 mV at 30 MS/s, where the OTA draws 1.5 mA.
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Vrp vrefp_src 0 0.8
@@ -27,9 +28,9 @@ Rhigh high_src high 50
 .param rate=1
 Vrate0 rate0 0 {vdd*(rate == 1 || rate == 3)}
 Vrate1 rate1 0 {vdd*(rate >= 2)}
-Xmodes vdd 0 rate0 rate1 low pdi pdb l0 l0b l1 l1b l2 l2b l3 l3b modes
+Xmodes vdd 0 rate0 rate1 low pdi pdb l1 l1b l2 l2b l3 l3b modes
 Xbias vdd 0 vbp vbn vcmref vcmi vdd low high bias
-Xota vdd 0 ota_inp xp outp outn cmc vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
+Xota vdd 0 ota_inp xp outp outn cmc vbp low high pdb pdi l1 l1b l2 l2b l3 l3b ota
 Vnz ota_inp xn dc 0 ac 1
 Xcmfb vdd 0 outp outn vcm vcmref cmc low high high low cmfb
 

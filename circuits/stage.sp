@@ -4,7 +4,7 @@
 + rate0 rate1 pd
 
 * rate and power-down
-Xmodes vdd vss rate0 rate1 pd pdi pdb l0 l0b l1 l1b l2 l2b l3 l3b modes
+Xmodes vdd vss rate0 rate1 pd pdi pdb l1 l1b l2 l2b l3 l3b modes
 
 * bias and clocks
 Xbias vdd vss vbp vbn vcmref vcmi vdd pdi pdb bias
@@ -29,7 +29,7 @@ Xarray vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e bootp b
 
 * amplifier
 * The feedback unit closes from outp to xp, so xp is the inverting input of outp.
-Xota vdd vss xn xp outp outn cmc vbp p1 p1b l0 l0b l1 l1b l2 l2b l3 l3b ota
+Xota vdd vss xn xp outp outn cmc vbp p1 p1b pdb pdi l1 l1b l2 l2b l3 l3b ota
 Xcmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b cmfb
 
 * supply decoupling, 9 pF

@@ -137,13 +137,17 @@ def array_capacitances(netlist_text, header_text):
 
 
 def miller_capacitance(netlist_text, header_text):
-    """The OTA's Miller capacitor, from its netlist (XCCA, o1a to za)."""
+    """The OTA's Miller capacitance at 10 MS/s, from its netlist.
+
+    XCCA runs from o1a to za, and the section from ya to za joins o1a through a switch that is
+    closed up to 10 MS/s.
+    """
     area, edge = cmim_constants(header_text)
     pairs = couplings(subcircuit(netlist_text, "ota"), area, edge)
     value = pairs.get(frozenset(("o1a", "za")), 0.0)
     if not value > 0:
         raise BlockError("no Miller capacitor from o1a to za in the OTA")
-    return value
+    return value + pairs.get(frozenset(("ya", "za")), 0.0)
 
 
 # --- OTA and hold loop ------------------------------------------------------------------
@@ -152,8 +156,8 @@ AC_EXTRA = """
 * open-loop instances for the swing, second-stage sources at vcmref
 Vswing_hi swing_hi vcmi dc 0.05
 Vswing_lo swing_lo vcmi dc -0.05
-Xswing vdd 0 swing_hi swing_lo swing_p swing_n vcmref vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
-Xswing2 vdd 0 swing_lo swing_hi swing2_p swing2_n vcmref vbp low high l0 l0b l1 l1b l2 l2b l3 l3b ota
+Xswing vdd 0 swing_hi swing_lo swing_p swing_n vcmref vbp low high pdb pdi l1 l1b l2 l2b l3 l3b ota
+Xswing2 vdd 0 swing_lo swing_hi swing2_p swing2_n vcmref vbp low high pdb pdi l1 l1b l2 l2b l3 l3b ota
 """
 
 AC_PRINTS = """
