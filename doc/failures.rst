@@ -340,3 +340,8 @@ Time step too small in the comparators bench
 --------------------------------------------
 
 With the larger comparator, gear steps at reltol=1e-3 stopped one ss_cold sample of 60 with a time step too small. A truncation tolerance of 3 with chgtol=3e-14 ran all 60 at the same cost, and read 4 of the 360 thresholds one step away from reltol=5e-4.
+
+Halved delay chains in the clock generator
+------------------------------------------
+
+Each delay of the clock generator is two long-channel inverters, each squared by a minimum one. One long inverter of twice the length with one squaring inverter would save 20 devices in every stage bench, and with the lengths set to 1.7, 1.1 and 4.8 um it kept the non-overlap within 0.01 ns at every corner. The comparator's decision at 1 mV, read against p2d in the timing bench at 30 MS/s, then moved from 1.7 to 2.4 and 2.6 ns at ss_cold between two such trials, and the slack before p2d fell to 0.1 and 0.37 ns against the 0.3 ns of the row. The chains stay as they were, and decision_slack runs at ss_cold as well as at ff_cold.
