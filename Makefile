@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl model layout test signoff sim crossings plots trim trim-check dem-pool powerup-slow comparator-stats clean
+.PHONY: all rtl model layout test signoff sim crossings rate-grid plots trim trim-check dem-pool powerup-slow comparator-stats clean
 
 all: rtl model layout
 
@@ -47,6 +47,14 @@ sim: rtl layout
 crossings: rtl layout
 	-signoff run benches/crossings.toml
 	$(PYTHON) doc/crossings.py build/signoff/crossings/spec/values.csv doc/crossings_table.rst
+
+# loop margins and operating point at every rate, and settling at 5, 20 and 30 MS/s, at every
+# corner, outside CI; a settle run voided by its output common mode is listed with the reason
+RATE_GRID ?= build/rate_grid
+rate-grid: rtl layout
+	-signoff sim $(CONFIG) loop --corner tt,ss_hot,ss_cold,ff_cold --at rate=0,1,2,3 -j 2 --out $(RATE_GRID)/loop
+	-signoff sim $(CONFIG) settle --corner tt,ss_hot,ss_cold,ff_cold --at fs_mhz=5,20,30 -j 2 --out $(RATE_GRID)/settle
+	$(PYTHON) benches/rate_grid.py $(RATE_GRID) doc/rate_grid.txt
 
 # mean, sigma and worst of the comparators' signed threshold errors over the samples of the last `make signoff`
 comparator-stats:

@@ -1,6 +1,7 @@
 * hold-phase loop gain of the OTA with its CMFB and the array, differential and common mode
 
-* supply, references and hold-phase clocks through 50 ohm
+* supply through 1 ohm, as in the stage's fixture, references and hold-phase clocks through 50 ohm
+* Through 50 ohm the supply lost 75 mV at 30 MS/s, where the OTA draws 1.5 mA.
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Vrp vrefp_src 0 0.8

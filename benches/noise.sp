@@ -4,7 +4,8 @@
 * noise is an estimate: the OTA's hold-phase output noise from .noise with the loop closed, plus
 * the 2kT/C that the sampling network leaves (benches/noise_post.py adds them up).
 
-* supply, references and hold-phase clocks through 50 ohm
+* supply through 1 ohm, as in the stage's fixture, references and hold-phase clocks through 50 ohm
+* Through 50 ohm the supply lost 75 mV at 30 MS/s, where the OTA draws 1.5 mA.
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
 Vrp vrefp_src 0 0.8

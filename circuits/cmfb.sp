@@ -1,13 +1,15 @@
 * switched-capacitor common-mode feedback
 .subckt cmfb vdd vss outp outn vcm vcmref cmc p1 p1b p2 p2b
 
-* sense capacitors, 60 fF
+* sense capacitors, 150 fF
+* M8's gate on cmc grows with the rate. With 60 fF, and M8 1 um long, the common-mode loop gain
+* fell to about 1.6 at 30 MS/s, and an error left by start-up still drifted through the hold.
 XCSP outp cmc cap_cmim w=10u l=10u
 XCSN outn cmc cap_cmim w=10u l=10u
 
 * refresh set one, across the sense caps on p1, charged on p2
-* 120 fF, twice the sense caps, because M8's 1 pF gate load on cmc slows the refresh. With 30 fF a
-* common-mode error decayed about 0.85 a cycle, with 120 fF about 0.5.
+* 300 fF, twice the sense caps. With 30 fF a common-mode error decayed about 0.85 a cycle, with
+* twice the sense caps about 0.5; four times gave no faster recovery after start-up.
 XC1P a1p b1p cap_cmim w=14.1u l=14.1u
 XC1N a1n b1n cap_cmim w=14.1u l=14.1u
 XN1PV a1p p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
@@ -71,6 +73,8 @@ XMI2P startb start vdd vdd sg13_lv_pmos w=1u l=0.13u
 * 85 C, 1.14 V, where vcmref is still 30 mV high at release), and the refresh caps remove it.
 XNCC cmc start vcmref vss sg13_lv_nmos w=1u l=0.13u
 XPCC cmc startb vcmref vdd sg13_lv_pmos w=1u l=0.13u
+* The output switches are 8 and 16 um. At 2 and 4 um the OTA's imbalance while its bias settles
+* held the outputs 50 mV off vcm at ss_cold, and that error came back after release.
 XNOP outp start vcm vss sg13_lv_nmos w=8u l=0.13u
 XPOP outp startb vcm vdd sg13_lv_pmos w=16u l=0.13u
 XNON outn start vcm vss sg13_lv_nmos w=8u l=0.13u

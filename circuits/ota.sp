@@ -47,38 +47,40 @@ XMCPA o1a p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
 XMCNB o1b p1 cm1 vss sg13_lv_nmos w=1u l=0.13u
 XMCPB o1b p1b cm1 vdd sg13_lv_pmos w=1u l=0.13u
 
-* current legs, 0.5, 0.5, 1 and 2 times the 10 MS/s current
-* At 10 MS/s the tail carries 255 uA, which holds the crossover near 35 MHz at tt against 1.06 pF
-* of Cc, and the second stage 150 uA a side, the least that keeps its pole near four times the
-* crossover with CL. The other rates scale every leg's current with the same densities.
-Xleg0 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l0 l0b ota_leg units=1 first=1
-Xleg1 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l1 l1b ota_leg units=1 first=1
-Xleg2 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l2 l2b ota_leg units=2 first=0.5
-Xleg3 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l3 l3b ota_leg units=2 first=0.25
+* current legs
+* Code 00 runs leg 0 alone, 01 adds leg 1, 10 leg 2 and 11 leg 3. The second stage takes 0.5, 1,
+* 2 and 3 times its 10 MS/s current of 150 uA a side, and the first stage 0.5, 1, 1.25 and 1.375
+* times its 255 uA. The first stage cannot take more: the 60 um pair's tail leaves saturation at
+* ss_hot above about 1.4 times, and the common-mode loop then turns regenerative. The two top
+* rates get their speed from a smaller Miller capacitor instead.
+Xleg0 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l0 l0b ota_leg units=1 tail_units=1
+Xleg1 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l1 l1b ota_leg units=1 tail_units=1
+Xleg2 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l2 l2b ota_leg units=2 tail_units=0.5
+Xleg3 vdd vss tail o1a o1b outp outn cm1 vbp vcasn cmc l3 l3b ota_leg units=2 tail_units=0.25
 
 * cascode bias held low in power-down, when every replica leg is off
 XMVD vcasn l0b vss vss sg13_lv_nmos w=0.5u l=0.13u
-* cascode bias decoupling, 5 pF
-*XCVN vcasn vss cap_cmim w=57.7u l=57.7u
 
-* Miller compensation, about 1.06 pF and 0.8 kohm
-* The pair's and the loads' noise at the output falls with 1/Cc. The zero sits near four times
-* the crossover. A larger zero resistor leaves the second stage without local feedback above
-* 100 MHz, where its sources' noise then peaked.
+* Miller compensation, 1.06 pF up to 10 MS/s and 0.6 pF at 20 and 30 MS/s, with 0.8 kohm
+* The pair's and the loads' noise at the output falls with 1/Cc. A larger zero resistor leaves
+* the second stage without local feedback above 100 MHz, where its sources' noise then peaked.
 XCCA o1a za cap_cmim w=20u l=20u
 XRZA za outp vss rppd w=2u l=6u
 XCCB o1b zb cap_cmim w=20u l=20u
 XRZB zb outn vss rppd w=2u l=6u
+* 0.46 pF section, joined on l2b
+* The switch sits on the o1 side, where its gate has 0.75 V of drive. Off, the section hangs from
+* za to vss, a load that the doubled second stage carries.
 XCSA ya za cap_cmim w=17.5u l=17.5u
 XCSB yb zb cap_cmim w=17.5u l=17.5u
-XSCA o1a l3b ya vss sg13_lv_nmos w=10u l=0.13u
-XSCB o1b l3b yb vss sg13_lv_nmos w=10u l=0.13u
-XSCC ya l3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XSCD yb l3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSCA o1a l2b ya vss sg13_lv_nmos w=10u l=0.13u
+XSCB o1b l2b yb vss sg13_lv_nmos w=10u l=0.13u
+XSCC ya l2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSCD yb l2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* output load, 600 fF a side
-* It takes the second stage's noise above the crossover down by about a fifth, at 3 to 5 degrees
-* of margin.
+* output load, 300 fF a side
+* The CMFB's sense and refresh caps, 450 fF a side, load the outputs as well. Together they take
+* the second stage's noise above the crossover down by about a fifth.
 XCLA outp vss cap_cmim w=14.1u l=14.1u
 XCLB outn vss cap_cmim w=14.1u l=14.1u
 

@@ -107,6 +107,12 @@ def test_miller_and_unit_area(kit):
     assert blocks.unit_area_um2(ARRAY) == pytest.approx(100)
     with pytest.raises(blocks.BlockError):
         blocks.miller_capacitance(ARRAY.replace("o1a za", "o1a zb"), header(kit))
+    # the switched section, 10 um a side, adds its own value and nothing of the switch
+    switched = ARRAY.replace("XCCA o1a za cap_cmim w=20u l=20u\n", "XCCA o1a za cap_cmim w=20u l=20u\n"
+                             "XCSA ya za cap_cmim w=10u l=10u\nXSCA o1a l2b ya vss sg13_lv_nmos w=10u l=0.13u\n")
+    assert switched != ARRAY
+    assert blocks.miller_capacitance(switched, header(kit)) == pytest.approx(
+        1.5e-15 * 400 + 40e-18 * 80 + 1.5e-15 * 100 + 40e-18 * 40)
 
 
 # hold loop

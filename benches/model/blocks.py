@@ -135,13 +135,17 @@ def array_capacitances(netlist_text, header_text):
 
 
 def miller_capacitance(netlist_text, header_text):
-    """The OTA's Miller capacitor, from its netlist (XCCA, o1a to za)."""
+    """The OTA's Miller capacitance at 10 MS/s, from its netlist.
+
+    XCCA runs from o1a to za, and the section from ya to za joins o1a through a switch that is
+    closed up to 10 MS/s.
+    """
     area, edge = cmim_constants(header_text)
     pairs = couplings(subcircuit(netlist_text, "ota"), area, edge)
     value = pairs.get(frozenset(("o1a", "za")), 0.0)
     if not value > 0:
         raise BlockError("no Miller capacitor from o1a to za in the OTA")
-    return value
+    return value + pairs.get(frozenset(("ya", "za")), 0.0)
 
 
 # --- OTA and hold loop ------------------------------------------------------------------
