@@ -3,8 +3,8 @@
 
 * A leg is switched at its gates: off, every gate sits at the rail that turns its device off, so
 * an idle leg carries no current and puts no inverted channel on a signal node. Every device keeps
-* its density at every rate. The first stage has its own size because the 60 um pair's tail
-* leaves triode only up to about 1.4 times the 10 MS/s current at ss_hot.
+* its density at every rate. The first stage has its own size because the 60 um pair's tail stays
+* saturated only up to about 1.4 times the 10 MS/s current at ss_hot.
 
 * bias gate switches
 XSTN gt on vbp vss sg13_lv_nmos w={2u*tail_units} l=0.13u
