@@ -77,7 +77,7 @@ At tt the pair gives 40 % of the output noise, the loads 27 %, the array 14 %, M
 Settling
 --------
 
-With the current legs described under Rate modes, the loop crossover at 10 MS/s is 32.5 MHz at tt and 27.5 MHz at ss_hot, with at least 73.7 degrees of differential margin at every corner and at the fast-and-hot crossing. The settle bench gives 0.018 % FS or less at every corner at 10 MS/s, against 0.1 %.
+With the current legs described under Rate modes, the loop crossover at 10 MS/s is 32.5 MHz at tt and 27.5 MHz at ss_hot, with at least 73.5 degrees of differential margin at every corner and at the fast-and-hot crossing. The settle bench gives 0.018 % FS or less at every corner at 10 MS/s, against 0.1 %.
 
 The plan's estimate for 40 MS/s takes the DAC's 8 ns window after the clock generator's delays and a single-pole loop, which asks for a 1.1 ns time constant and a crossover of 145 MHz at ss_hot. The measured settling is faster than that rule says: at 20 MS/s the window is about 20.5 ns, and a single pole at 27.5 MHz would leave 3 % of the step, where the bench reads 0.11 %. The loop's second pole and its zero make the step decay at about the closed-loop bandwidth, 1.6 times the crossover. We therefore scale from the measured point: for 0.1 %, the window times the crossover must be at least about 20.5 ns x 28 MHz = 0.58. At 40 MS/s (8 ns) that asks for about 72 MHz at ss_hot, at 30 MS/s (12.2 ns) for about 48 MHz. This rule rests on one point, and the 20 MS/s figure moved between 0.04 and 0.25 % with the output load and the second stage's current at the same crossover, so the settle bench at each rate must decide.
 
@@ -170,10 +170,10 @@ With the legs in place, the common-mode loop was regenerative from 20 MS/s up at
 Three changes close the loop at every rate:
 
 * M7, the fixed half of the second-stage sources, mirrors a copy of the load current (M9, cascoded to the loads' drain voltage) instead of vbp. A change in the tail current then moves M5 and M7 together, which removes the half of the path that M7 carries, and the output balance no longer depends on the tail.
-* M8, the half on cmc, is 0.5 um long. Its gate divides the CMFB's sense capacitors a quarter as much as at 1 um. Its width centres the output common mode on vcm within about 8 mV over the corners.
+* M8, the half on cmc, is 0.5 um long. Its gate divides the CMFB's sense capacitors a quarter as much as at 1 um. Its width centres the output common mode on vcm within about 10 mV over the corners.
 * The sense capacitors are 150 fF and the refresh capacitors 300 fF, and the output loads 300 fF, so the outputs carry about the same capacitance as before.
 
-With the last two, the common-mode loop gain at low frequency is 18.8 at 10 MS/s and 8.7 at 30 MS/s at tt, against 6 and 1.6 with M8 1 um long and 60 fF sense capacitors.
+With the last two, the common-mode loop gain at low frequency is about 19 at 10 MS/s and 9 at 30 MS/s at tt, against 6 and 1.6 with M8 1 um long and 60 fF sense capacitors.
 
 The second-stage cascode M6 is 1 um long, because its gate coupling from the outputs into gn cost common-mode margin at 30 MS/s, and the replica's diode and resistor are copies of the unit in each leg: a single wide diode and a short resistor in the larger legs had pulled vcasn 25 mV low. A 1 pF decoupling capacitor on each leg's tail gate added 6 degrees at ss_hot and 30 MS/s, but it slowed the bias at start-up and left the output common mode 23 mV off at ss_cold and 10 MS/s, so it was removed once M7 followed the first stage. A 5 pF capacitor on vcasn helped the margin as much and upset start-up more.
 
@@ -203,40 +203,40 @@ The rate grid (make rate-grid) runs the loop bench at every rate and the settle 
      - Noise at tt (uV)
      - Settling (% FS)
    * - 5
-     - 67.0
-     - 89.1
-     - 16.9 to 25.0
-     - 71.5 to 74.0
+     - 66.9
+     - 89.0
+     - 16.9 to 24.9
+     - 71.4 to 73.8
      - 139.5
-     - 0.033
+     - 0.034
    * - 10
-     - 73.7
+     - 73.6
      - 83.6
      - 26.4 to 38.9
-     - 70.9 to 73.2
+     - 70.8 to 73.1
      - 145.4
      - 0.018
    * - 20
-     - 68.9
-     - 75.2
-     - 54.3 to 80.3
-     - 70.8 to 73.1
+     - 68.8
+     - 75.5
+     - 54.2 to 80.2
+     - 70.6 to 72.9
      - 174.1
      - 0.024
    * - 30
-     - 73.5
-     - 69.1
-     - 61.3 to 91.1
-     - 70.7 to 72.9
+     - 73.3
+     - 69.6
+     - 61.2 to 91.0
+     - 70.5 to 72.8
      - 183.0
-     - 0.023 (tt, ff_cold), 0.16 (ss_cold), void (ss_hot)
+     - 0.024 (tt), 0.013 (ff_cold), 0.159 (ss_cold), void (ss_hot)
 
 At 10 MS/s the noise estimate is 145.4 uV at tt, 157.3 uV at ss_hot, 147.2 uV at ss_cold and 144.5 uV at ff_cold.
 
 30 MS/s at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 30 MS/s the settle bench meets 0.1 % at tt and ff_cold but not at the slow corners. At ss_cold the step settles to 0.16 %, and at ss_hot the output common mode is 22 mV off at the reads, which voids the run. Two limits meet there. The first stage cannot take more current at ss_hot (above), so the speed comes from the Miller capacitor alone, and the crossover at ss_cold, 61 MHz, leaves the step 0.06 % short. The output common mode, meanwhile, is still settling from start-up when the bench reads it: the bias at the slow corners releases the CMFB's precharge 0.35 to 0.4 us after the supply ramp, and the common mode takes ten to fifteen cycles at 30 MS/s to come within 20 mV. Each full-scale step then moves it by 30 to 40 mV, which the loop removes only over several cycles. A second stage at four times its current (0.235 % at ss_cold, void at ss_hot) and a 0.45 pF Miller capacitor at 30 MS/s (void at both) did worse, and the records of these three attempts are kept under doc/records. Meeting 30 MS/s at ss_hot would take a lower input common mode (50 mV less vcmi gives the tail room for twice the current) and a bias that settles sooner after start-up.
+At 30 MS/s the settle bench meets 0.1 % at tt and ff_cold but not at the slow corners. At ss_cold the step settles to 0.159 %, and at ss_hot the output common mode is 25 mV off at the reads, which voids the run. Two limits meet there. The first stage cannot take more current at ss_hot (above), so the speed comes from the Miller capacitor alone, and the crossover at ss_cold, 61 MHz, leaves the step 0.06 % short. The output common mode, meanwhile, is still settling from start-up when the bench reads it: the bias at the slow corners releases the CMFB's precharge 0.35 to 0.4 us after the supply ramp, and the common mode takes ten to fifteen cycles at 30 MS/s to come within 20 mV. Each full-scale step then moves it by 30 to 40 mV, which the loop removes only over several cycles. A second stage at four times its current (0.235 % at ss_cold, void at ss_hot) and a 0.45 pF Miller capacitor at 30 MS/s (void at both) did worse, and the records of these three attempts are kept under doc/records. Meeting 30 MS/s at ss_hot would take a lower input common mode (50 mV less vcmi gives the tail room for twice the current) and a bias that settles sooner after start-up.
 
 Power
 -----
