@@ -5,7 +5,7 @@ Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
 
-Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 8d4b366, the run that CI repeats (later commits change only documents) (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 1afa487, the run that CI repeats (later commits change only documents) (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
 
 Pins
 ----
@@ -91,23 +91,23 @@ Characteristics
      - 0.1 at tt, 0.2 at every corner
      - transistors, extracted array
    * - Residue settling error after a full-scale step (% FS)
-     - 0.00052
-     - 0.0043 (ss_cold)
+     - 0.00086
+     - 0.0044 (ss_cold)
      - 0.1
      - transistors, extracted array
    * - The same at 20 MS/s (% FS)
-     - 0.020
-     - 0.109 (ss_hot), missed
+     - 0.021
+     - 0.111 (ss_hot), missed
      - 0.1 (stretch)
      - transistors, extracted array
    * - Gain error after trim, 27 C code held over 1.14 to 1.26 V and 0 to 85 C (%)
      - 0.124 (85 C, 1.14 V)
-     - 0.229 (ff_cold, 85 C, 1.14 V)
+     - 0.228 (ff_cold, 85 C, 1.14 V)
      - 0.3
      - transistors, extracted array
    * - Trim step at 27 C and 1.2 V (% per code)
-     - 0.2053
-     - 0.2019 to 0.2067 (ss_hot, ff_cold)
+     - 0.2052
+     - 0.2018 to 0.2075 (ss_hot, ff_cold)
      - 0.18 to 0.22 (own row)
      - transistors, extracted array
    * - Differential phase margin in hold (deg)
@@ -136,12 +136,12 @@ Characteristics
      - 1.5 (own row)
      - transistors, extracted array
    * - Output common mode, cycles 10 to 15 after a supply ramp (mV from 0.6 V)
-     - 5.7
-     - 6.9 (ss_hot)
+     - 4.6
+     - 6.4 (ss_hot)
      - 20 (own row)
      - transistors, extracted array
    * - Peak residue around the thresholds, 3 mismatch samples (% of Vref)
-     - 63.5
+     - 64.8
      -
      - 100
      - transistors, extracted array
@@ -166,8 +166,8 @@ Characteristics
      - at least 1
      - schematic
    * - Power at 10 MS/s (mW)
-     - 0.80
-     - 0.93 (ff_cold)
+     - 0.85
+     - 0.99 (ff_cold)
      - 4 at tt
      - transistors, extracted array
    * - Input-referred noise, estimate (uV rms)
@@ -229,29 +229,29 @@ Each reading averages the residues of N cycles at every input. N was chosen with
      - After, 85 C 1.14 V
      - After, 85 C 1.26 V
    * - tt
-     - -0.261
+     - -0.267
      - 0.2052
      - 7
-     - 0.059
-     - 0.040
-     - 0.109
-     - 0.080
+     - 0.070
+     - 0.043
+     - 0.124
+     - 0.090
    * - ss_hot
-     - -0.241
-     - 0.2025
+     - -0.240
+     - 0.2018
      - 7
-     - 0.037
-     - 0.033
-     - 0.063
-     - 0.049
+     - 0.099
+     - 0.026
+     - 0.071
+     - 0.047
    * - ff_cold
-     - -0.287
-     - 0.2072
+     - -0.296
+     - 0.2075
      - 7
-     - 0.084
-     - 0.056
-     - 0.184
-     - 0.142
+     - 0.096
+     - 0.062
+     - 0.228
+     - 0.178
 
 The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5. In the CI run every process read a negative error at code 7 and a positive one at code 6, so the first run of the search ended it, and code 7 had the smaller error.
 
@@ -383,9 +383,9 @@ Cp comes out near 1.5 pF at tt, far above the netlist's capacitance on the summi
      - ff_cold
      - Limit
    * - Model residue against the transistors, worst of 100 ramp cycles (% FS)
-     - 0.020
-     - 0.032
-     - 0.042
+     - 0.021
+     - 0.034
+     - 0.044
      - 0.018
      - 0.1
 

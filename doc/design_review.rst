@@ -170,7 +170,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - CI took 271 to 344 CPU minutes.
      - serious
      - Charge tolerance and a 2 ns maximum step in the stage-level benches, shorter warm-ups, the trim search once a corner, the window read at the inputs next to each threshold, a coarse and a fine pass in the comparators bench, and trapezoidal steps in the model's block runs.
-     - .ci/run on a clean clone of 8d4b366, with the resized OTA and the noise row: 86.6 CPU minutes, 6.1 times the 848 s of one stage bench run at tt of 782669b timed beside it. Before that, on de150d9: 67.1 CPU minutes, 6.1 times the 657 s of the same stage run on the same machine. A later run of the same code took 91.7 minutes while the machine ran slower, 5.8 times that stage run timed again after it (951 s). The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
+     - .ci/run on a clean clone of 1afa487, with the resized OTA and comparators and the noise row: 91.8 CPU minutes, 6.1 times the 897 s of one stage bench run at tt of 782669b timed beside it. On 8d4b366: 86.6 CPU minutes, 6.1 times 848 s. Before that, on de150d9: 67.1 CPU minutes, 6.1 times the 657 s of the same stage run on the same machine. A later run of the same code took 91.7 minutes while the machine ran slower, 5.8 times that stage run timed again after it (951 s). The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
    * - B1
      - Scaling the OTA current by switched mirror legs breaks its replicas: the loads and M5 go into triode at four times the current, and cmc falls under the level where M6 leaves saturation at ss_hot.
      - serious

@@ -112,7 +112,7 @@ The 60 um pair leaves weak inversion and its tail device goes into triode at fou
 Power
 -----
 
-The stage bench gives 0.80 mW at tt and 10 MS/s. Of that, the OTA takes 0.69 mW (253 uA of tail, 2 x 150 uA in the second stage and 11 uA in the cascode replica at 1.2 V), the bias about 0.06 mW, and the clocks, comparators, drivers and switches about 0.06 mW, which scale with the rate. Four times the OTA's current with the dynamic part at 40 MS/s gives about 2.7 mW at tt, and at 1.26 V about 2.9 mW.
+The stage bench gave 0.80 mW at tt and 10 MS/s with the comparators before their resizing for offset (0.85 mW after it, clean-clone CI run of 1afa487). Of that, the OTA takes 0.69 mW (253 uA of tail, 2 x 150 uA in the second stage and 11 uA in the cascode replica at 1.2 V), the bias about 0.06 mW, and the clocks, comparators, drivers and switches about 0.06 mW, which scale with the rate. Four times the OTA's current with the dynamic part at 40 MS/s gives about 2.7 mW at tt, and at 1.26 V about 2.9 mW.
 
 Conclusion
 ----------
