@@ -241,7 +241,7 @@ At 30 MS/s the settle bench meets 0.1 % at tt and ff_cold but not at the slow co
 Power
 -----
 
-At tt the OTA with its bias and CMFB draws 0.44, 0.81, 1.32 and 1.79 mW at 5, 10, 20 and 30 MS/s (operating point of the loop bench). The copy of the load current that M7 mirrors adds about 38 uA at 10 MS/s. The clocks, comparators, drivers and switches take about 0.06 mW at 10 MS/s and scale with the rate, so the stage stays near 2 mW at 30 MS/s, well under the 4 mW limit.
+At tt the OTA with its bias and CMFB draws 0.44, 0.81, 1.32 and 1.79 mW at 5, 10, 20 and 30 MS/s (operating point of the loop bench). The copy of the load current that M7 mirrors adds about 38 uA at 10 MS/s. The clocks, comparators, drivers and switches take about 0.06 mW at 10 MS/s and scale with the rate, so the stage stays near 2 mW at 30 MS/s, well under the 4 mW limit. The power bench gives the whole stage at tt: 0.49, 0.90, 1.50 and 2.06 mW at 5, 10, 20 and 30 MS/s (one run at each rate, schematic with the extracted array, commit cb3b80b).
 
 Conclusion
 ----------
