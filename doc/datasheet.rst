@@ -82,6 +82,80 @@ The clock generator derives every phase from clk. p1 follows clk high and p2 clk
 
 The clock generator's delays are the same at every rate, so the top rate sets the budget. The timing bench runs the clock generator at 30 MHz with one comparator deciding 1 mV either side of its threshold every cycle. The slower decision takes 1.37 ns at tt and 2.08 ns at ss_hot, more than the 1 ns that the plan gave it, but p2d's long-channel delay slows down with it. With the scrambler's 0.95 ns added, p2d still rises 0.48 ns later at ff_cold, 0.86 ns at tt, 1.00 ns at ss_cold and 1.45 ns at ss_hot (own row decision_slack, at least 0.3 ns at ff_cold and ss_hot). The DAC then has 11.9 ns at ss_hot until p2e falls (14.0 ns at ff_cold). These figures come from one run of the timing bench at each corner on the schematic clock generator and comparator (``signoff sim``, commit e0b256e). The scrambler's flow is constrained with clk_logic at 30 MHz, and its worst path is still the 1 ns bound from th to pos and neg.
 
+Rate modes
+----------
+
+The rate pins set the sample rate and the OTA's current together. The OTA is built from four current legs, each a full slice of the amplifier (tail, loads, cascodes, second stage, its common-mode source and a slice of the cascode replica) switched at its gates, so every device keeps its density and every replica follows the rate. Code 00 runs leg 0 alone, and each faster code adds the next leg. The first stage stops at 1.375 times its 10 MS/s current, because the 60 um pair's tail leaves saturation above about 1.4 times at ss_hot, and the two top rates take a smaller Miller capacitor instead (0.6 pF against 1.06 pF). vcmref, vcmi and the start-up detector stay at one unit. The clock must run at the rate of the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Sample rate (MS/s)
+     - Power at tt (mW)
+     - Settling, worst corner (% FS)
+     - Noise at tt (uV rms)
+     - Loop crossover at ss_hot (MHz)
+   * - 00
+     - 5
+     - 0.49
+     - 0.034 (ss_hot)
+     - 140
+     - 17.5
+   * - 01
+     - 10
+     - 0.90
+     - 0.018 (ss_hot)
+     - 145
+     - 27.5
+   * - 10
+     - 20
+     - 1.50
+     - 0.024 (ss_cold)
+     - 174
+     - 56.2
+   * - 11
+     - 30
+     - 2.06
+     - 0.159 (ss_cold), missed; void at ss_hot
+     - 183
+     - 63.7
+
+Power comes from the power bench at tt (0.5 us of warm-up, then eight cycles of a ramp over 97.5 % of full scale), settling from the settle bench at every corner, noise from the noise bench at tt and the crossover from the loop bench, all on the schematic OTA, CMFB and bias with the extracted array (``make rate-grid`` and single ``signoff sim`` runs of commit cb3b80b, outside CI except the rows named below). The noise budget of 170 uV holds at the specification's 10 MS/s. At 20 and 30 MS/s the smaller Miller capacitor lets more of the first stage's noise through, and the estimate exceeds it.
+
+At 30 MS/s the stage settles to 0.024 % at tt and 0.013 % at ff_cold, but to 0.159 % at ss_cold, and at ss_hot the output common mode is still 25 mV off at the reads, which voids the run. Three attempts are recorded under doc/records (the second stage at four times its current, and a smaller Miller capacitor), and settling_30msps stays open in signoff/pending with its best figure. The first stage cannot take more current with vcmi at 0.33 V, so the next step is a lower vcmi or a larger tail device, which move the bias and the pair.
+
+The project's own rows hold both loop margins at 5 and at 30 MS/s at every corner (phase_margin_rates, cm_phase_margin_rates), settling at 5 MS/s at ss_cold (settling_5msps) and at 30 MS/s at ss_cold (settling_30msps, open), and the power at 30 MS/s at tt under 4 mW (power_top_rate). The loop bench prints the least Vds - Vdsat of the loads, cascodes, M5, M6 and tails of the legs that are on. Over every rate and corner the loads keep 14 mV, the cascodes 49 mV, M5 24 mV, M6 199 mV and the tail 13 mV (ss_hot, 30 MS/s). At 85 C with the tt or ff process, crossings that no sign-off corner reaches, the cascodes sit 5 to 64 mV into triode and the phase margin stays over 66 degrees (doc/rate_grid.txt).
+
+Power-down
+----------
+
+While pd is high every bias branch and the start-up are off, the clock generator holds both phases low so that every switch of the stage is open, the clock input is gated off, and the ladder is cut from its bottom reference pin. The bias pulls vcmref to vdd, so the CMFB's detector arms its precharge, which ties the outputs to vcm and cmc to vcmref. On release the bias starts as from power-up, and the precharge lets go once it carries current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Supply current in power-down, clock running (uA)
+     - 0.16
+     - 0.35
+     - 0.018
+     - 0.29
+     - 1 at tt and 27 C
+   * - Wake-up from pd falling, worst of three cases (us)
+     - 0.38
+     - 0.38
+     - 0.53
+     - 0.38
+     - 2
+
+The supply current is read from the transient, over whole cycles from 0.45 us after pd rises, with pd held from power-up and with pd raised while running. At 85 C it is 1.44 uA at tt and 5.19 uA at ff, junction and subthreshold leakage of the idle devices, printed by the row powerdown_current_hot. The wake-up runs from pd falling to the first residue within 0.1 % FS of its settled value with the output common mode within 20 mV of vcm, for pd held from power-up, pd raised while clocked and a 100 ns pulse. These figures come from one run of the powerdown bench at each corner at 10 MS/s (schematic with the extracted array, commit 9cae1b4). The rows powerdown_current (tt) and wakeup (ss_cold) run in CI, and ``make powerdown-grid`` runs the wake-up at every rate and corner. A planted fault that leaves the bias core's power-down pull-downs unwired keeps the core running, and powerdown_current catches it.
+
 Characteristics
 ---------------
 

@@ -244,10 +244,11 @@ def ac_deck(header, netlist, rate):
     text = LOOP_DECK.read_text()
     text, sweeps = re.subn(r"(?m)^ac dec 20 10k 10g$", "ac dec 20 100 10g", text)
     text, ends = re.subn(r"(?m)^\.endc$", AC_PRINTS + ".endc", text)
-    text, saves = re.subn(r"(?m)^\.control$", AC_EXTRA + ".control\nop", text)
+    # The loop deck's control block opens with its operating point, which the swing reads as op1.
+    text, saves = re.subn(r"(?m)^\.control\n(\*[^\n]*\n)*op$", lambda m: AC_EXTRA + m.group(0), text)
     text, rates = re.subn(r"(?m)^\.param\s+rate\s*=\s*\S+\s*$", f".param rate={rate}", text)
     if sweeps != 4 or ends != 1 or saves != 1 or rates != 1:
-        raise BlockError(f"{LOOP_DECK} no longer has the four sweeps, one control block and one rate")
+        raise BlockError(f"{LOOP_DECK} no longer has the four sweeps, one control block opening with op, and one rate")
     return "\n".join([
         "* hold loop of the stage model: gain, loop gain, crossover, tail current and swing",
         f".include {header}",
