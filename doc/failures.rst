@@ -345,3 +345,48 @@ Halved delay chains in the clock generator
 ------------------------------------------
 
 Each delay of the clock generator is two long-channel inverters, each squared by a minimum one. One long inverter of twice the length with one squaring inverter would save 20 devices in every stage bench, and with the lengths set to 1.7, 1.1 and 4.8 um it kept the non-overlap within 0.01 ns at every corner. The comparator's decision at 1 mV, read against p2d in the timing bench at 30 MS/s, then moved from 1.7 to 2.4 and 2.6 ns at ss_cold between two such trials, and the slack before p2d fell to 0.1 and 0.37 ns against the 0.3 ns of the row. The chains stay as they were, and decision_slack runs at ss_cold as well as at ff_cold.
+
+Idle legs with inverted channels
+--------------------------------
+
+With the OTA's current in four switched legs, an idle leg's loads M3 and drivers M5 kept their gates on cm1 and o1a while their drains sank to vss, so their channels stayed inverted and put about 50 fF a half-unit on those nodes. At 10 MS/s, with six of eight half-units idle, the margins fell to 62.9 degrees in the differential loop and 58.1 degrees in the common-mode loop. Those gates are now switched too and pulled to vss when their leg is off.
+
+Narrow switches in front of the drivers
+---------------------------------------
+
+The switch in series with each leg's M5 gate was first 1 um a half-unit, and its channel resistance gave 16 % of the OTA's output noise at ss_cold. At 8 um a half-unit it gives 1.5 %.
+
+First stage at four times its current
+-------------------------------------
+
+Scaling the first stage with the second took the 60 um pair's tail 107 mV into triode at ss_hot at 30 MS/s, and the common-mode loop turned regenerative. A wider pair gained only about 30 mV. The first stage now stops at 1.375 times its 10 MS/s current, and the two top rates take a smaller Miller capacitor instead.
+
+A positive common-mode path through the tail
+--------------------------------------------
+
+From 20 MS/s up the common-mode loop was regenerative even with the tail saturated: the output common mode reached the input pair through the feedback capacitors, moved the tail's current and the loads' gate, and came back through M5. M7 now mirrors a copy of the load current (M9, M9C and M10 in each leg), so the second stage's pull-up follows its pull-down. Without its cascode M9C the copy ran 26 % high.
+
+M8 dividing the sense capacitors
+--------------------------------
+
+With M8 1 um long and four times its width at the top rate, its gate divided the CMFB's sense capacitors so far that the common-mode loop's gain was about 1.6 at 30 MS/s. M8 is 0.5 um long, the sense and refresh capacitors are 150 and 300 fF, and the output loads are cut to 300 fF.
+
+Decoupling that slowed the start-up
+-----------------------------------
+
+1 pF on each leg's tail gate and 5 pF on vcasn each added margin, but they delayed the bias at start-up, so the output common mode was still 23 mV and more than 80 mV off at the settle bench's reads. Both were removed.
+
+One wide replica diode for the larger legs
+------------------------------------------
+
+A single replica diode with a short resistor for a two-unit leg pulled vcasn 25 mV low at 30 MS/s. Each leg now has unit copies of the replica. A 116 um lift resistor then left the cascodes 52 mV in triode at 85 C, so M4 went to 0.5 um and the resistor to 108 um.
+
+A floating switched Miller plate
+--------------------------------
+
+The Miller capacitor's switched section floated when its switch was open, and the operating point hung at ss_cold. Its plate is now pulled down while it is switched out.
+
+Settling at 30 MS/s
+-------------------
+
+At 30 MS/s the stage settles to 0.159 % FS at ss_cold, where the crossover is 61 MHz, and at ss_hot the output common mode is still 25 mV off at the reads, because the bias releases the CMFB's precharge 0.35 to 0.4 us after the supply ramp and each full-scale step moves the common mode by about 30 mV. Four times the second stage's current gave 0.235 % at ss_cold, and 0.45 pF of Miller capacitance voided both slow corners. The records are under doc/records, and the row settling_30msps stays open.
