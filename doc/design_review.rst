@@ -174,8 +174,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - B1
      - Scaling the OTA current by switched mirror legs breaks its replicas: the loads and M5 go into triode at four times the current, and cmc falls under the level where M6 leaves saturation at ss_hot.
      - serious
-     - Open: the replica current is to scale with the rate at a fixed lift, M8's legs to switch with M7's, and vcmref and the start-up detector to stay at one unit.
-     - none yet (an operating-point check at each rate and corner, loop margins at the lowest and highest currents, powerup at half the current)
+     - The OTA's current is in four legs, each a full slice switched at its gates (tail, loads, cascodes, second stage, M8 and unit copies of the cascode replica), so every device keeps its density and the replica follows the rate with a fixed lift. M8's legs switch with M7's. vcmref, vcmi and the start-up detector stay at one unit. The first stage stops at 1.375 times its current, where the pair's tail leaves saturation at ss_hot.
+     - The loop bench's operating-point check at every rate and corner (make rate-grid): loads at least 14 mV, cascodes 49 mV, M5 24 mV, M6 199 mV and the tail 13 mV above saturation. Rows phase_margin_rates and cm_phase_margin_rates at 5 and 30 MS/s, every corner: at least 66.9 and 69.6 degrees. Power-up at half the current: the powerdown bench's case with pd held from power-up, at 5 MS/s in make powerdown-grid.
    * - B2
      - The noise budget took 2kT/C at 27 C, while the row holds at 85 C.
      - serious
@@ -185,12 +185,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Noise, speed and power were planned apart, and four times the current with the noise changes reaches about 4.1 mW at 40 MS/s.
      - serious
      - One sizing calculation (doc/ota_sizing.rst). Power does not limit the top rate: with Cc fixed by the noise, four times the current gives a 49 MHz crossover at ss_hot, which settles at 30 MS/s, so the top rate is 30 MS/s at about 2.7 mW.
-     - none yet (a power bench at each rate, the settle bench at the highest rate)
+     - The power bench at tt: 0.49, 0.90, 1.50 and 2.06 mW at 5, 10, 20 and 30 MS/s (row power_top_rate). The settle bench at 30 MS/s meets 0.1 % at tt and ff_cold but reads 0.159 % at ss_cold and is void at ss_hot, so settling_30msps is open after three recorded attempts; the top rate is limited by the first stage's headroom, not by power.
    * - B4
      - The power-up common-mode row reads cycles 10 to 15, which at 40 MS/s is 0.25 to 0.375 us, before a 60 mV error at the detector's release has fallen under 20 mV.
      - moderate
-     - Open: wake-up and power-up are to be stated in time, at most 2 us at every rate and corner; the powerup row stays at 10 MS/s.
-     - none yet (a wake-up row, and powerup at the highest rate)
+     - Wake-up is stated in time: row wakeup, at most 2 us, worst of pd from power-up, pd while clocked and a 100 ns pulse; the powerup row stays at 10 MS/s.
+     - wakeup 0.53 us at ss_cold and 10 MS/s (0.23 to 0.38 us at the other corners); make powerdown-grid runs every rate and corner.
    * - B5
      - The named levers could not bring CI under 200 CPU minutes, and the mode rows at every corner would add more.
      - serious
