@@ -51,6 +51,18 @@ The project adds rows of its own, from its design review and its crossings:
 | comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 13.5 mV | schematic |
 | total_noise (input-referred noise estimate, .noise of the hold loop and 2kT/C) | 170 uV | 161 uV at ss_hot, 149 uV at tt | transistors, extracted array |
 
+The rate pins (rate1, rate0: 5, 10, 20 and 30 MS/s) and the power-down pin pd came after the run above, with rows of their own. Their figures come from `signoff sim` runs of the named commits (transistors with the extracted array), and the modes' figures at every corner from `make rate-grid` (doc/rate_grid.txt) and `make powerdown-grid`:
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| phase_margin_rates, cm_phase_margin_rates (5 and 30 MS/s, every corner) | 60 deg | 66.9 deg (ss_hot, 5 MS/s), 69.6 deg (ss_hot, 30 MS/s) | make rate-grid, cb3b80b |
+| settling_5msps (ss_cold) | 0.1 % FS | 0.031 % FS (0.034 % at ss_hot) | make rate-grid, cb3b80b |
+| settling_30msps (ss_cold) | 0.1 % FS | 0.159 % FS, missed and open in signoff/pending after three recorded attempts; void at ss_hot | make rate-grid, cb3b80b |
+| power_top_rate (30 MS/s, tt) | 4 mW | 2.06 mW (0.49, 0.90 and 1.50 mW at 5, 10 and 20 MS/s) | power bench, cb3b80b |
+| powerdown_current (tt, 27 C) | 1 uA | 0.16 uA (5.2 uA at ff_cold and 85 C, printed) | powerdown bench, 9cae1b4 |
+| wakeup (ss_cold) | 2 us | 0.53 us (0.23 to 0.38 us at the other corners) | powerdown bench, 9cae1b4 |
+| decision_slack (30 MS/s, ff_cold and ss_cold) | 0.3 ns | 0.48 ns at ff_cold, 0.98 ns at ss_cold | timing bench, 9cae1b4 |
+
 Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). Two stretch rows, printed only, are missed. dem_sfdr_gain reads 5.09 dB against 6 dB: its median follows the gain error that the trim leaves, which moved with the hold loop's gain when the OTA was resized for noise (6.27 dB before, and 5.19 dB over 200 pooled draws even then). settling_20msps reads 0.111 % at ss_hot against 0.1 %; the rate modes give 20 MS/s twice the current. Both configurations ended in SIGNOFF PASS. `signoff/pending`, which CI prints, is empty. The comparators' threshold sigma, which CI prints with `make comparator-stats`, is 4.7 mV at tt, 4.3 mV at ss_cold and 4.7 mV at ss_hot, against the plan's 6 mV.
 
 The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate with its shares by device group and the curves. doc/ota_sizing.rst sizes the OTA for noise, settling at the fastest rate and power. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
