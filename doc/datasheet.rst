@@ -154,7 +154,7 @@ While pd is high every bias branch and the start-up are off, the clock generator
      - 0.38
      - 2
 
-The supply current is read from the transient, over whole cycles from 0.45 us after pd rises, with pd held from power-up and with pd raised while running. At 85 C it is 1.44 uA at tt and 5.19 uA at ff, junction and subthreshold leakage of the idle devices, printed by the row powerdown_current_hot. The wake-up runs from pd falling to the first residue within 0.1 % FS of its settled value with the output common mode within 20 mV of vcm, for pd held from power-up, pd raised while clocked and a 100 ns pulse. These figures come from one run of the powerdown bench at each corner at 10 MS/s (schematic with the extracted array, commit 9cae1b4). The rows powerdown_current (tt) and wakeup (ss_cold) run in CI, and ``make powerdown-grid`` runs the wake-up at every rate and corner. A planted fault that leaves the bias core's power-down pull-downs unwired keeps the core running, and powerdown_current catches it.
+The supply current is read from the transient, over whole cycles from 0.45 us after pd rises, with pd held from power-up and with pd raised while running. At 85 C it is 1.44 uA at tt and 5.19 uA at ff, junction and subthreshold leakage of the idle devices (same runs, outside CI; no row holds it). The wake-up runs from pd falling to the first residue within 0.1 % FS of its settled value with the output common mode within 20 mV of vcm, for pd held from power-up, pd raised while clocked and a 100 ns pulse. These figures come from one run of the powerdown bench at each corner at 10 MS/s (schematic with the extracted array, commit 9cae1b4). The rows powerdown_current (tt) and wakeup (ss_cold) run in CI, and ``make powerdown-grid`` runs the wake-up at every rate and corner. A planted fault that leaves the bias core's power-down pull-downs unwired keeps the core running, and powerdown_current catches it.
 
 Characteristics
 ---------------

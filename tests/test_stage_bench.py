@@ -74,3 +74,23 @@ def test_trim_steps_out_of_order_fail():
         common.control_sources(1.2, [(0, 8), (500, 7), (400, 6)], freeze=True, release_ns=220)
     with pytest.raises(ValueError):
         common.control_sources(1.2, [(100, 8)], freeze=True, release_ns=220)
+
+
+def test_gmin_failure_with_completed_source_stepping_is_no_error():
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+            "Note: Source stepping completed\n")
+    assert common.failures(text) == []
+
+
+def test_gmin_failure_without_completed_source_stepping_is_an_error():
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+            "Warning: source stepping failed\n")
+    assert common.failures(text) == ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed"]
+    assert common.failures("Warning: True gmin stepping failed\n") == ["Warning: True gmin stepping failed"]
+
+
+def test_errors_and_small_steps_stay_errors():
+    assert common.failures("Error: no such vector\nNote: Source stepping completed\n") == ["Error: no such vector"]
+    assert common.failures("doAnalyses: TRAN:  Timestep too small\n") == ["doAnalyses: TRAN:  Timestep too small"]
+    assert common.failures("time reversal of 2 ps, failed to step back\n") == []

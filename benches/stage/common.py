@@ -97,18 +97,39 @@ class Run:
         text = result.stdout + result.stderr
         log = self.folder / (deck.stem + ".log")
         log.write_text(text)
-        # The Icarus shim cannot step back when ngspice rejects a time step; it reports the few
-        # picoseconds of reversal and goes on, which moves no edge that the figures read.
-        failed = [line for line in text.splitlines()
-                  if (line.lower().startswith(("error", "fatal")) or "failed" in line.lower()
-                      or "timestep too small" in line.lower())
-                  and "time reversal" not in line]
+        failed = failures(text)
         if result.returncode != 0 or failed:
             sys.exit(f"ngspice failed on {deck.name} (see {log}): {failed[:3]}")
         return text
 
     def table(self, name):
         return read_record(self.folder / f"{name}.dat")
+
+
+def failures(text):
+    """ngspice's error lines in a run's output.
+
+    An operating point whose gmin stepping fails and whose source stepping then completes has
+    converged, so those gmin lines are dropped; a gmin failure without a completed source stepping
+    after it stays an error. The Icarus shim cannot step back when ngspice rejects a time step; it
+    reports the few picoseconds of reversal and goes on, which moves no edge that the figures read.
+    """
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        lower = line.lower()
+        if "time reversal" in line:
+            continue
+        if not (lower.startswith(("error", "fatal")) or "failed" in lower or "timestep too small" in lower):
+            continue
+        if "gmin stepping failed" in lower:
+            after = [later.lower() for later in lines[index + 1:] if "stepping" in later.lower()]
+            settled = next((later for later in after if "completed" in later or "failed" in later
+                            if "source stepping" in later), None)
+            if settled is not None and "completed" in settled:
+                continue
+        found.append(line)
+    return found
 
 
 def read_record(path):

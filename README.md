@@ -59,7 +59,7 @@ The rate pins (rate1, rate0: 5, 10, 20 and 30 MS/s) and the power-down pin pd ca
 | settling_5msps (ss_cold) | 0.1 % FS | 0.031 % FS (0.034 % at ss_hot) | make rate-grid, cb3b80b |
 | settling_30msps (ss_cold) | 0.1 % FS | 0.159 % FS, missed and open in signoff/pending after three recorded attempts; void at ss_hot | make rate-grid, cb3b80b |
 | power_top_rate (30 MS/s, tt) | 4 mW | 2.06 mW (0.49, 0.90 and 1.50 mW at 5, 10 and 20 MS/s) | power bench, cb3b80b |
-| powerdown_current (tt, 27 C) | 1 uA | 0.16 uA (5.2 uA at ff_cold and 85 C, printed) | powerdown bench, 9cae1b4 |
+| powerdown_current (tt, 27 C) | 1 uA | 0.16 uA (5.2 uA at ff_cold and 85 C, outside CI) | powerdown bench, 9cae1b4 |
 | wakeup (ss_cold) | 2 us | 0.53 us (0.23 to 0.38 us at the other corners) | powerdown bench, 9cae1b4 |
 | decision_slack (30 MS/s, ff_cold and ss_cold) | 0.3 ns | 0.48 ns at ff_cold, 0.98 ns at ss_cold | timing bench, 9cae1b4 |
 
