@@ -5,7 +5,7 @@ Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
 
-Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 1afa487, the run that CI repeats (later commits change only documents) (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both.
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 1afa487, the run that CI repeats (later commits change only documents) (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both. The stage has since taken its rate legs and power-down, so the characteristics tables below hold the figures of the 1afa487 circuit. The README gives the figures of the clean-clone run of d1ddc8d, the current circuit, and the rate modes and power-down sections name their own runs.
 
 Pins
 ----

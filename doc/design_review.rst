@@ -170,7 +170,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - CI took 271 to 344 CPU minutes.
      - serious
      - Charge tolerance and a 2 ns maximum step in the stage-level benches, shorter warm-ups, the trim search once a corner, the window read at the inputs next to each threshold, a coarse and a fine pass in the comparators bench, and trapezoidal steps in the model's block runs.
-     - .ci/run on a clean clone of 1afa487, with the resized OTA and comparators and the noise row: 91.8 CPU minutes, 6.1 times the 897 s of one stage bench run at tt of 782669b timed beside it. On 8d4b366: 86.6 CPU minutes, 6.1 times 848 s. Before that, on de150d9: 67.1 CPU minutes, 6.1 times the 657 s of the same stage run on the same machine. A later run of the same code took 91.7 minutes while the machine ran slower, 5.8 times that stage run timed again after it (951 s). The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
+     - .ci/run on a clean clone of d1ddc8d, with the rate legs, power-down and their rows: 139.9 CPU minutes, 10.1 times the 833 s of one stage bench run at tt of 782669b timed beside it, over the budget of 7; the legs add about 31 % to every stage-level bench. On 1afa487, with the resized OTA and comparators and the noise row: 91.8 CPU minutes, 6.1 times the 897 s of one stage bench run at tt of 782669b timed beside it. On 8d4b366: 86.6 CPU minutes, 6.1 times 848 s. Before that, on de150d9: 67.1 CPU minutes, 6.1 times the 657 s of the same stage run on the same machine. A later run of the same code took 91.7 minutes while the machine ran slower, 5.8 times that stage run timed again after it (951 s). The stage bench takes 40 % of the simulator's time, trim 22 %, settle 9 %, comparators 7 %, powerup 6 %, sampling 6 % and window 5 %.
    * - B1
      - Scaling the OTA current by switched mirror legs breaks its replicas: the loads and M5 go into triode at four times the current, and cmc falls under the level where M6 leaves saturation at ss_hot.
      - serious
@@ -195,4 +195,4 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The named levers could not bring CI under 200 CPU minutes, and the mode rows at every corner would add more.
      - serious
      - The trim search runs once a corner, the window bench reads the inputs next to each threshold, the stage benches take a 2 ns maximum step and shorter warm-ups, settle and powerup a larger charge tolerance, the model's block runs trapezoidal steps. New rows run at their binding corners.
-     - The CI run's CPU time against one stage run (R20): 6.1.
+     - The CI run's CPU time against one stage run (R20): 6.1 on 1afa487, 10.1 on d1ddc8d with the rate legs, so B5 is open again. The levers measured since: chgtol=1e-13 in the stage bench saved 16 % of its CPU and moved model_error_pct by 0.009 % FS at ss_cold; the rate decoder was cut from 36 to 26 devices; leg 0 without its gate switches would save 16 devices.

@@ -11,59 +11,59 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit 1afa487 (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits change only documents. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit d1ddc8d (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits change only documents. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
-| ramp_typical (rebuilt input error, 100-cycle ramp) | 0.1 % FS | 0.030 % FS at tt | transistors, extracted array |
-| ramp_corners | 0.2 % FS | 0.033 % FS at ss_hot | transistors, extracted array |
-| power | 4 mW | 0.85 mW at tt | transistors, extracted array |
-| residue_mismatch (peak residue around the thresholds, 3 mismatch samples) | 100 % of Vref | 64.8 % at tt | transistors, extracted array |
-| settling (full-scale step) | 0.1 % FS | 0.0044 % FS at ss_cold | transistors, extracted array |
-| gain_after_trim (27 C code held at 0 and 85 C, 1.14 and 1.26 V) | 0.3 % | 0.228 % at ff_cold, 85 C, 1.14 V | transistors, extracted array |
-| phase_margin | 60 deg | 71.8 deg at ss_hot | transistors, extracted array |
-| cm_phase_margin | 60 deg | 77.4 deg at ss_cold | transistors, extracted array |
-| startup_time | 10 us | 1.03 us at ss_hot | schematic |
+| ramp_typical (rebuilt input error, 100-cycle ramp) | 0.1 % FS | 0.035 % FS at tt | transistors, extracted array |
+| ramp_corners | 0.2 % FS | 0.038 % FS at ss_hot | transistors, extracted array |
+| power | 4 mW | 0.90 mW at tt | transistors, extracted array |
+| residue_mismatch (peak residue around the thresholds, 3 mismatch samples) | 100 % of Vref | 42.4 % at tt | transistors, extracted array |
+| settling (full-scale step) | 0.1 % FS | 0.018 % FS at ss_hot | transistors, extracted array |
+| gain_after_trim (27 C code held at 0 and 85 C, 1.14 and 1.26 V) | 0.3 % | 0.131 % | transistors, extracted array |
+| phase_margin | 60 deg | 73.6 deg at ss_cold | transistors, extracted array |
+| cm_phase_margin | 60 deg | 83.6 deg at ss_hot | transistors, extracted array |
+| startup_time | 10 us | 0.84 us at ss_cold | schematic |
 | startup_current | 1 uA | 8.0 uA at ss_cold | schematic |
 | comparator_threshold (20 mismatch samples at tt and at ss_cold) | 30 mV | 13.5 mV at tt and ss_cold | schematic |
-| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.044 % FS at ss_cold | model against transistors, extracted array |
-| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.002 dB | model |
+| model_agreement (model residue against the transistors, every ramp cycle) | 0.1 % FS | 0.032 % FS at ss_cold | model against transistors, extracted array |
+| model_spurs (third harmonic with DEM frozen against the closed form, tt) | 1 dB | 0.108 dB | model |
 | scrambler_bench, scrambler_reset (one LFSR period) | 0 | 0, 0 | RTL, Icarus |
 | permutation_balance (one LFSR period) | 1 % | 0.113 % | RTL, Icarus |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns | 0.049 ns, 0.151 ns | routed scrambler, OpenROAD |
 | flow_route_violations | 0 | 0 | routed scrambler, OpenROAD |
-| settling_20msps (stretch) | 0.1 % FS | 0.111 % FS at ss_hot, missed (printed only) | transistors, extracted array |
-| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 5.09 dB, missed (printed only); 6.27 dB before the OTA's resizing for noise | model |
+| settling_20msps (stretch) | 0.1 % FS | 0.024 % FS at ss_cold, met at the 20 MS/s rate code (printed only) | transistors, extracted array |
+| dem_sfdr_gain (stretch, median of 40 draws, tt) | at least 6 dB | 1.5 dB, missed (printed only); 5.09 dB before the rate legs, 6.27 dB before the OTA's resizing for noise | model |
 
 The project adds rows of its own, from its design review and its crossings:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| sampling_hd3 (third harmonic of the sampled values near Nyquist) | -70 dBc | -78.5 dBc at ss_cold | transistors, extracted array |
-| trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.202 to 0.208 % at ss_hot, tt and ff_cold | transistors, extracted array |
-| powerup_common_mode (output common mode, cycles 10 to 15 after a supply ramp) | 20 mV | 6.4 mV at ss_hot | transistors, extracted array |
-| phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 67.9 deg at 1.26 V | transistors, extracted array |
+| sampling_hd3 (third harmonic of the sampled values near Nyquist) | -70 dBc | -78.8 dBc at ss_cold | transistors, extracted array |
+| trim_step (gain error removed per trim code, at 27 C and 1.2 V) | 0.18 to 0.22 % | 0.203 to 0.207 % at ss_hot, tt and ff_cold | transistors, extracted array |
+| powerup_common_mode (output common mode, cycles 10 to 15 after a supply ramp) | 20 mV | 7.9 mV at ss_cold | transistors, extracted array |
+| phase_margin_fast_hot (ff at 85 C, 1.14 and 1.26 V) | 60 deg | 73.5 deg at 1.14 V | transistors, extracted array |
 | unit_error (signoff/array.toml: worst DAC unit charge against the feedback unit, without mismatch, systematic) | 0.03 % | 0.015 % at ff_hot | extracted array, tt, ss_cold and ff_hot |
 | element_spread (signoff/array.toml: sigma of element 0's differential error about the three elements' mean, 30 mismatch samples) | 0.085 % | 0.051 % at tt | extracted array |
 | placement_gradient_x, placement_gradient_y (element error per 1 %/um density gradient) | 0.005 | 0, 0 | drawn GDS |
 | placement_neighbours (main units lacking a unit or dummy beside them) | 0 | 0 | drawn GDS |
 | bootstrap_stress (largest voltage across a bootstrap or input device, 20 ps step) | 1.5 V | 1.315 V at ff_cold (1.48 V with the input 0.2 V beyond full scale, printed) | transistors |
 | comparator_threshold_hot (20 mismatch samples at ss_hot) | 30 mV | 13.5 mV | schematic |
-| total_noise (input-referred noise estimate, .noise of the hold loop and 2kT/C) | 170 uV | 161 uV at ss_hot, 149 uV at tt | transistors, extracted array |
+| total_noise (input-referred noise estimate, .noise of the hold loop and 2kT/C) | 170 uV | 157 uV at ss_hot, 145 uV at tt | transistors, extracted array |
 
-The rate pins (rate1, rate0: 5, 10, 20 and 30 MS/s) and the power-down pin pd came after the run above, with rows of their own. Their figures come from `signoff sim` runs of the named commits (transistors with the extracted array), and the modes' figures at every corner from `make rate-grid` (doc/rate_grid.txt) and `make powerdown-grid`:
+The rate pins (rate1, rate0: 5, 10, 20 and 30 MS/s) and the power-down pin pd have rows of their own. The clean-clone run above gave the figures in brackets after the first; the others come from `signoff sim` runs of the named commits (transistors with the extracted array), and the modes' figures at every corner from `make rate-grid` (doc/rate_grid.txt) and `make powerdown-grid`:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| phase_margin_rates, cm_phase_margin_rates (5 and 30 MS/s, every corner) | 60 deg | 66.9 deg (ss_hot, 5 MS/s), 69.6 deg (ss_hot, 30 MS/s) | make rate-grid, cb3b80b |
-| settling_5msps (ss_cold) | 0.1 % FS | 0.031 % FS (0.034 % at ss_hot) | make rate-grid, cb3b80b |
-| settling_30msps (ss_cold) | 0.1 % FS | 0.159 % FS, missed and open in signoff/pending after three recorded attempts; void at ss_hot | make rate-grid, cb3b80b |
-| power_top_rate (30 MS/s, tt) | 4 mW | 2.06 mW (0.49, 0.90 and 1.50 mW at 5, 10 and 20 MS/s) | power bench, cb3b80b |
-| powerdown_current (tt, 27 C) | 1 uA | 0.16 uA (5.2 uA at ff_cold and 85 C, outside CI) | powerdown bench, 9cae1b4 |
-| wakeup (ss_cold) | 2 us | 0.53 us (0.23 to 0.38 us at the other corners) | powerdown bench, 9cae1b4 |
-| decision_slack (30 MS/s, ff_cold and ss_cold) | 0.3 ns | 0.48 ns at ff_cold, 0.98 ns at ss_cold | timing bench, 9cae1b4 |
+| phase_margin_rates, cm_phase_margin_rates (5 and 30 MS/s, every corner) | 60 deg | 66.9 deg (ss_hot, 5 MS/s), 69.6 deg (ss_hot, 30 MS/s), the same in CI | make rate-grid, cb3b80b |
+| settling_5msps (ss_cold) | 0.1 % FS | 0.031 % FS (CI: 0.031 %); 0.034 % at ss_hot | make rate-grid, cb3b80b |
+| settling_30msps (ss_cold) | 0.1 % FS | 0.159 % FS (CI: 0.159 %), missed and open in signoff/pending after three recorded attempts; void at ss_hot | make rate-grid, cb3b80b |
+| power_top_rate (30 MS/s, tt) | 4 mW | 2.06 mW (CI: 2.06 mW); 0.49, 0.90 and 1.50 mW at 5, 10 and 20 MS/s | power bench, cb3b80b |
+| powerdown_current (tt, 27 C) | 1 uA | 0.16 uA (CI: 0.16 uA); 5.2 uA at ff_cold and 85 C, outside CI | powerdown bench, 9cae1b4 |
+| wakeup (ss_cold) | 2 us | 0.53 us (CI: 0.53 us); 0.23 to 0.38 us at the other corners | powerdown bench, 9cae1b4 |
+| decision_slack (30 MS/s, ff_cold and ss_cold) | 0.3 ns | 0.48 ns at ff_cold, 0.98 ns at ss_cold (the same in CI) | timing bench, 9cae1b4 |
 
-Five planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs) and a spare code that the scrambler does not skip (scrambler_bench). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). Two stretch rows, printed only, are missed. dem_sfdr_gain reads 5.09 dB against 6 dB: its median follows the gain error that the trim leaves, which moved with the hold loop's gain when the OTA was resized for noise (6.27 dB before, and 5.19 dB over 200 pooled draws even then). settling_20msps reads 0.111 % at ss_hot against 0.1 %; the rate modes give 20 MS/s twice the current. Both configurations ended in SIGNOFF PASS. `signoff/pending`, which CI prints, is empty. The comparators' threshold sigma, which CI prints with `make comparator-stats`, is 4.7 mV at tt, 4.3 mV at ss_cold and 4.7 mV at ss_hot, against the plan's 6 mV.
+Six planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs), a spare code that the scrambler does not skip (scrambler_bench) and the bias core's power-down pull-downs unwired (powerdown_current). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). signoff/array.toml ended in SIGNOFF PASS and signoff/geotrim.toml in SIGNOFF OPEN, with one open item in `signoff/pending`, which CI prints: settling_30msps reads 0.159 % FS at ss_cold, and its run at ss_hot is void because the output common mode is 25 mV off at the reads, after three recorded attempts (doc/records). The stretch row settling_20msps is now met (0.024 % at ss_cold with the 20 MS/s rate code), and dem_sfdr_gain is missed at 1.5 dB: its median follows the gain error that the trim leaves, which moved with the hold loop when the OTA took its rate legs (5.09 dB before, 6.27 dB before the resizing for noise). The comparators' threshold sigma, which CI prints with `make comparator-stats`, is 4.7 mV at tt, 4.3 mV at ss_cold and 4.7 mV at ss_hot, against the plan's 6 mV.
 
 The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate with its shares by device group and the curves. doc/ota_sizing.rst sizes the OTA for noise, settling at the fastest rate and power. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
@@ -77,7 +77,7 @@ Pass the project's own tests:
 
     make test
 
-`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, `make plots` draws the datasheet's curves from the records of the last `make signoff`, and `make comparator-stats` prints the mean and sigma of the comparators' signed threshold errors from the same records. `.ci/run` on a clean clone of 1afa487 with an empty HOME took 91.8 CPU minutes (90.9 user, 0.8 system) and 20.4 minutes of wall time on eight cores. One run of the stage bench at tt of commit 782669b, timed on the same machine at the same time, took 897 s, so CI costs 6.1 such runs, under the 7 that lets a two-core machine finish within CI's two hours. This machine's speed varies from hour to hour (the same stage run took 657 s, 848 s and 951 s in earlier timings), so CI and that stage run are timed together. The bench times below are the CPU times of single runs in the clean-clone CI run of 8d4b366, read per ngspice process; the comparators bench has grown since.
+`make signoff` runs every bench of signoff/geotrim.toml at every corner, as CI does, and `make crossings` runs the short benches at the crossings. `make trim` trims the stage with the extracted array at tt, 27 C and 1.2 V and prints the gain error before and after, and `make trim-check` tests that procedure on an array with a known gain error (two runs of about ten minutes, outside CI). `make model` compiles the real-number model with the scrambler for Icarus, `make plots` draws the datasheet's curves from the records of the last `make signoff`, and `make comparator-stats` prints the mean and sigma of the comparators' signed threshold errors from the same records. `.ci/run` on a clean clone of d1ddc8d with an empty HOME took 139.9 CPU minutes (138.9 user, 1.0 system) and 31.6 minutes of wall time on eight cores. One run of the stage bench at tt of commit 782669b, timed on the same machine at the same time, took 833 s, so CI costs 10.1 such runs, over the 7 that lets a two-core machine finish within CI's two hours. The OTA's four current legs and the rate decoder raised the stage from about 550 to 720 transistors, which costs every stage-level bench about 31 % more (the settle bench at tt took 44 s of CPU before and 58 s after, timed one after the other), and the power-down, power, timing and new settling rows add about 800 s. On 1afa487, before the rate legs, CI took 91.8 CPU minutes, 6.1 times the 897 s of the same stage run. This machine's speed varies from hour to hour, so CI and that stage run are timed together. The bench times below are the CPU times of single runs in the clean-clone CI run of 8d4b366, read per ngspice process.
 
 ## Tools
 
