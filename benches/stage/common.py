@@ -122,14 +122,19 @@ def failures(text):
             continue
         if not (lower.startswith(("error", "fatal")) or "failed" in lower or "timestep too small" in lower):
             continue
-        if "gmin stepping failed" in lower:
-            after = [later.lower() for later in lines[index + 1:] if "stepping" in later.lower()]
-            settled = next((later for later in after if "completed" in later or "failed" in later
-                            if "source stepping" in later), None)
-            if settled is not None and "completed" in settled:
-                continue
+        if "gmin stepping failed" in lower and source_stepping_completes(lines[index + 1:]):
+            continue
         found.append(line)
     return found
+
+
+def source_stepping_completes(lines):
+    """Whether the first source stepping that ends in these lines completes."""
+    for line in lines:
+        lower = line.lower()
+        if "source stepping" in lower and ("completed" in lower or "failed" in lower):
+            return "completed" in lower
+    return False
 
 
 def read_record(path):
