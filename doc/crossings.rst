@@ -46,6 +46,8 @@ Figures
 
 The table holds every figure of the last ``make crossings`` run, made on commit 783acf0 with the OTA resized for noise (1.06 pF Miller caps with a 0.8 kohm zero, 600 fF output loads) and the comparators before their resizing for offset (transistor schematics with the extracted array). A figure outside its limit is marked as missed.
 
+The crossings were not run again after the OTA took its rate legs (commit d1ddc8d and later), so the table holds figures of the earlier circuit. The rate grid (doc/rate_grid.txt, ``make rate-grid`` on commit cb3b80b) runs the loop bench at 85 C and both supplies for every process and rate, the crossing that phase_margin_fast_hot covers.
+
 .. include:: crossings_table.rst
 
 Misses and what was done

@@ -390,3 +390,23 @@ Settling at 30 MS/s
 -------------------
 
 At 30 MS/s the stage settles to 0.159 % FS at ss_cold, where the crossover is 61 MHz, and at ss_hot the output common mode is still 25 mV off at the reads, because the bias releases the CMFB's precharge 0.35 to 0.4 us after the supply ramp and each full-scale step moves the common mode by about 30 mV. Four times the second stage's current gave 0.235 % at ss_cold, and 0.45 pF of Miller capacitance voided both slow corners. The records are under doc/records, and the row settling_30msps stays open.
+
+Clock buffers running in power-down
+-----------------------------------
+
+With a plain inverter at the clock input, the running clock kept charging the clock buffers in power-down, 0.23 uA per 10 MHz at tt and 0.72 uA of 0.88 uA at 30 MS/s. A NOR of clk and pd now holds the first node low, so nothing behind it toggles.
+
+Model sample taken an update early
+----------------------------------
+
+Gating the model's clock with pd through a continuous assignment changed the order of events at the sampling edge, so an input update of the same time step could overwrite the state that the edge extrapolates from, and the sample was taken one 10 ns update early (1.5 mV of held input, 6 mV of residue). The sampler now ignores updates during hold and zeroes its slope when tracking starts, and its outputs are again those of the earlier model.
+
+Reset fault hidden by a clock edge at time zero
+-----------------------------------------------
+
+With the gated clock, clk_logic went from unknown to 1 at time zero after the scrambler had started waiting, and with the planted reset fault that edge reset the scrambler, so the fault was no longer caught. clk_logic now starts low and follows the clock only after time zero.
+
+Model AC run after the loop deck took its own operating point
+--------------------------------------------------------------
+
+The model's AC run put an operating point of its own ahead of the loop deck's, which now opens with one for its operating-point check, and the sweeps' plot names no longer matched the ones that the run reads. Every stage and model run stopped in the first clean-clone run with the rate legs. The AC run now reads the loop deck's own operating point. At ff_cold the open-loop copies of the OTA then needed source stepping after a failed gmin stepping, and the stage bench took the gmin lines for an error; an operating point whose source stepping completes now counts as converged.
