@@ -5,7 +5,7 @@ Geotrim is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 The capacitor array is drawn, and every bench that holds it simulates its extraction (capacitance only). The other analog blocks are transistor schematics, and the scrambler is synthesisable SystemVerilog that runs in the benches through ngspice's d_cosim. A real-number model of the stage in SystemVerilog serves chip simulation.
 
-Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 1afa487, the run that CI repeats (later commits change only documents) (``signoff run`` on signoff/geotrim.toml and signoff/array.toml), which ended in SIGNOFF PASS for both. The stage has since taken its rate legs and power-down, so the characteristics tables below hold the figures of the 1afa487 circuit. The README gives the figures of the clean-clone run of d1ddc8d, the current circuit, and the rate modes and power-down sections name their own runs.
+Unless a line says otherwise, the figures come from one run of ``.ci/run`` on a clean clone of commit 27dc27c, the run that CI repeats (later commits change only documents). Its ``signoff run`` ended in SIGNOFF PASS for signoff/array.toml and in SIGNOFF OPEN for signoff/geotrim.toml, whose one open item, settling_30msps, is listed in signoff/pending. The rate modes, power-down and timing sections name their own runs.
 
 Pins
 ----
@@ -65,7 +65,7 @@ Operating conditions
    * - Temperature
      - 0 to 85 C
    * - Clock
-     - 5, 10, 20 or 30 MHz with the matching rate code, 50 % duty cycle, from a 50 ohm source with 100 ps edges
+     - 5, 10, 20 or 30 MHz with the matching rate code, 50 % duty cycle, from a 50 ohm source with 100 ps edges (30 MHz misses the 0.1 % FS settling at the slow corners, see Rate modes)
    * - Reference and input sources
      - 50 ohm each
    * - Load on outp and outn
@@ -168,48 +168,48 @@ Characteristics
      - Limit
      - Source
    * - Rebuilt input error over a 100-cycle ramp (% FS)
-     - 0.030
-     - 0.033 (ss_hot)
+     - 0.035
+     - 0.038 (ss_hot)
      - 0.1 at tt, 0.2 at every corner
      - transistors, extracted array
    * - Residue settling error after a full-scale step (% FS)
-     - 0.00086
-     - 0.0044 (ss_cold)
+     - 0.0041
+     - 0.018 (ss_hot)
      - 0.1
      - transistors, extracted array
    * - The same at 20 MS/s (% FS)
-     - 0.021
-     - 0.111 (ss_hot), missed
+     - 0.016
+     - 0.024 (ss_cold)
      - 0.1 (stretch)
      - transistors, extracted array
    * - Gain error after trim, 27 C code held over 1.14 to 1.26 V and 0 to 85 C (%)
-     - 0.124 (85 C, 1.14 V)
-     - 0.228 (ff_cold, 85 C, 1.14 V)
+     - 0.104 (0 C, 1.26 V)
+     - 0.131 (ss process, 0 C, 1.26 V)
      - 0.3
      - transistors, extracted array
    * - Trim step at 27 C and 1.2 V (% per code)
-     - 0.2052
-     - 0.2018 to 0.2075 (ss_hot, ff_cold)
+     - 0.2048
+     - 0.2025 to 0.2069 (ss_hot, ff_cold)
      - 0.18 to 0.22 (own row)
      - transistors, extracted array
    * - Differential phase margin in hold (deg)
-     - 73.4
-     - 71.8 (ss_hot); 67.9 at ff, 85 C, 1.26 V (own row)
+     - 75.3
+     - 73.6 (ss_cold); 73.5 at ff, 85 C, 1.14 V (own row)
      - 60
      - transistors, extracted array
    * - Common-mode phase margin in hold (deg)
-     - 88.4
-     - 77.4 (ss_cold)
+     - 86.8
+     - 83.6 (ss_hot)
      - 60
      - transistors, extracted array
    * - OTA DC gain (dB)
-     - 75.3
-     - 73.6 (ss_hot); 67.8 at ff, 85 C, 1.14 V
+     - 72.4
+     - 70.8 (ss_hot); 66.9 at ff, 85 C, 1.14 V
      - 74 (design target)
      - transistors, extracted array
    * - Third harmonic of the sampled input near Nyquist (dBc)
-     - -84.2
-     - -78.5 (ss_cold)
+     - -85.4
+     - -78.8 (ss_cold)
      - -70 (own row)
      - transistors, extracted array
    * - Largest voltage across a bootstrap or input device, input at the top of its range (V)
@@ -218,12 +218,12 @@ Characteristics
      - 1.5 (own row)
      - transistors, extracted array
    * - Output common mode, cycles 10 to 15 after a supply ramp (mV from 0.6 V)
-     - 4.6
-     - 6.4 (ss_hot)
+     - 0.6
+     - 7.9 (ss_cold)
      - 20 (own row)
      - transistors, extracted array
    * - Peak residue around the thresholds, 3 mismatch samples (% of Vref)
-     - 64.8
+     - 42.4
      -
      - 100
      - transistors, extracted array
@@ -238,23 +238,23 @@ Characteristics
      - 30 (own row)
      - schematic
    * - Bias start-up time from a supply ramp (us)
-     - 0.96
-     - 1.03 (ss_hot)
+     - 0.82
+     - 0.84 (ss_cold)
      - 10
      - schematic
    * - Bias reference current at the end of start-up (uA)
-     - 10.8
+     - 10.7
      - 8.0 (ss_cold)
      - at least 1
      - schematic
    * - Power at 10 MS/s (mW)
-     - 0.85
-     - 0.99 (ff_cold)
+     - 0.90
+     - 1.04 (ff_cold)
      - 4 at tt
      - transistors, extracted array
    * - Input-referred noise, estimate (uV rms)
-     - 149
-     - 161 (ss_hot)
+     - 145
+     - 157 (ss_hot)
      - 170 (own row)
      - .noise and kT/C, extracted array
    * - Worst DAC unit charge against the feedback unit (%)
@@ -295,7 +295,7 @@ The interstage gain error is the sum of the three residue jumps at the positive 
 
 Production trim searches for the code at 27 C and 1.2 V with DEM frozen. The first run reads codes 8, 7 and 6. Each further run reads the code that the errors so far predict and its neighbour towards zero, until two adjacent codes straddle zero, and the one of the two with the smaller error is kept. We read the codes rather than extrapolate from 8 and 7, because the step from 8 to 7 is the binary trim's worst transition, where every bit changes, and it stands for the other steps only as well as the four bit weights match. Codes 8 and 7 still give the step per code that the row trim_step holds. At the trim bench's three corners the optimum lies between 7 and 6, so the first run ends the search.
 
-Each reading averages the residues of N cycles at every input. N was chosen with the noise estimate of the OTA before its resizing for noise (211 uV rms at tt, 229 uV at ss_hot), where a reading from single cycles spreads by 0.30 %, more than one step. N is such that the difference of two readings spreads by a quarter of the smallest step that trim_step allows (0.18 %), which gives 104 cycles at 229 uV. The OTA resized for noise gives 149 and 161 uV, so 104 cycles leave margin. In the project's tests of the search with seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with single cycles 153 of the 200 searches stop. ngspice's devices are silent in transient, so the netlist runs read one cycle per input and print that number.
+Each reading averages the residues of N cycles at every input. N was chosen with the noise estimate of the OTA before its resizing for noise (211 uV rms at tt, 229 uV at ss_hot), where a reading from single cycles spreads by 0.30 %, more than one step. N is such that the difference of two readings spreads by a quarter of the smallest step that trim_step allows (0.18 %), which gives 104 cycles at 229 uV. The stage as it now stands gives 145 and 157 uV, so 104 cycles leave margin. In the project's tests of the search with seeded noise of 229 uV on a stage with ideal bit weights, 180 of 200 parts land on their best code and the rest one code off, while with single cycles 153 of the 200 searches stop. ngspice's devices are silent in transient, so the netlist runs read one cycle per input and print that number.
 
 ``make trim`` runs exactly that procedure (trim/) on the stage with the extracted array at tt, and then reads the chosen code and both its neighbours again in a run of its own. The trim bench runs the same search. It does not depend on the supply and temperature of a run, so it is simulated once per corner, and the corner's four supply and temperature points read its result and measure the gain error with that code held at their own supply and temperature.
 
@@ -306,38 +306,42 @@ Each reading averages the residues of N cycles at every input. N was chosen with
      - Before trim, code 8, 27 C, 1.2 V (%)
      - Step (% per code)
      - Code
+     - After, 27 C 1.2 V
      - After, 0 C 1.14 V
      - After, 0 C 1.26 V
      - After, 85 C 1.14 V
      - After, 85 C 1.26 V
    * - tt
-     - -0.267
-     - 0.2052
-     - 7
+     - -0.340
+     - 0.2048
+     - 6
+     - 0.081
      - 0.070
-     - 0.043
-     - 0.124
-     - 0.090
+     - 0.104
+     - 0.007
+     - 0.046
    * - ss_hot
-     - -0.240
-     - 0.2018
-     - 7
-     - 0.099
-     - 0.026
-     - 0.071
-     - 0.047
+     - -0.321
+     - 0.2025
+     - 6
+     - 0.095
+     - 0.006
+     - 0.131
+     - 0.053
+     - 0.114
    * - ff_cold
-     - -0.296
-     - 0.2075
-     - 7
-     - 0.096
-     - 0.062
-     - 0.228
-     - 0.178
+     - -0.396
+     - 0.2069
+     - 6
+     - 0.031
+     - 0.021
+     - 0.070
+     - 0.122
+     - 0.053
 
-The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5. In the CI run every process read a negative error at code 7 and a positive one at code 6, so the first run of the search ended it, and code 7 had the smaller error.
+The after-trim figures are magnitudes, against the 0.3 % of the specification. The error before trim was measured at 27 C and 1.2 V only. Over the trim's 16 codes the step spans 3.1 %, about +-1.5 % around code 7.5. In the CI run every process read a negative error at code 7 and a positive one at code 6, so the first run of the search ended it, and code 6 had the smaller error and was kept at every process: +0.081 % against -0.135 % at 7 with the tt process, +0.095 % against -0.118 % with ss and +0.031 % against -0.189 % with ff.
 
-``make trim-check`` tests the procedure on a netlist with a known gain error, the extracted array with both feedback units made 1.0 % smaller (tests/cases/array_gain_error.py), trimmed at tt beside the unchanged array. Each trim reads its chosen code and both neighbours again, and the check requires the chosen code to be the measured best of the three, with no tolerance, and the error after trim to be within 0.3 %. The changed array's error at code 8 must also lie within 0.02 % of the figure expected from the unchanged one. The check was run once, outside CI, on the extracted array with chgtol=1e-13 and one cycle per input (run folder build/trim/check, not committed). The changed array read +0.740 % at code 8 and +0.950 % at 7, which extrapolates to code 12. The search went on to read +0.092 % at 11 and -0.118 % at 12 and picked 11. The check's own run read +0.309, +0.092 and -0.118 % at codes 10, 11 and 12, so 11 is the measured best, and the check passed.
+``make trim-check`` tests the procedure on a netlist with a known gain error, the extracted array with both feedback units made 1.0 % smaller (tests/cases/array_gain_error.py), trimmed at tt beside the unchanged array. Each trim reads its chosen code and both neighbours again, and the check requires the chosen code to be the measured best of the three, with no tolerance, and the error after trim to be within 0.3 %. The changed array's error at code 8 must also lie within 0.02 % of the figure expected from the unchanged one. The check was run once, outside CI, with the OTA before its resizing for noise, on the extracted array with chgtol=1e-13 and one cycle per input (run folder build/trim/check, not committed). The changed array read +0.740 % at code 8 and +0.950 % at 7, which extrapolates to code 12. The search went on to read +0.092 % at 11 and -0.118 % at 12 and picked 11. The check's own run read +0.309, +0.092 and -0.118 % at codes 10, 11 and 12, so 11 is the measured best, and the check passed.
 
 Noise
 -----
@@ -353,15 +357,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - ss_cold, 1.14 V, 0 C
      - ff_cold, 1.26 V, 0 C
    * - OTA noise at the output in hold
-     - 439
-     - 485
-     - 473
-     - 435
+     - 417
+     - 467
+     - 459
+     - 410
    * - OTA noise referred to the input
-     - 110
-     - 121
-     - 118
-     - 109
+     - 104
+     - 117
+     - 115
+     - 103
    * - Sampling capacitance per side (fF)
      - 808
      - 888
@@ -373,12 +377,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 92
      - 102
    * - Total input-referred noise (estimate), row total_noise at most 170
-     - 149
-     - 161
-     - 150
-     - 149
+     - 145
+     - 157
+     - 147
+     - 145
 
-These figures come from the noise bench in the clean-clone CI run named in the README, with the schematic OTA, CMFB and bias and the extracted array. The bench also prints each device group's share of the OTA's output noise power, from each device's density in ngspice's noise plot:
+These figures come from the noise bench in the CI run named above, with the schematic OTA, CMFB and bias and the extracted array. The bench also prints each device group's share of the OTA's output noise power, from each device's density in ngspice's noise plot:
 
 .. list-table::
    :header-rows: 1
@@ -389,42 +393,42 @@ These figures come from the noise bench in the clean-clone CI run named in the R
      - ss_cold
      - ff_cold
    * - Input pair M1
-     - 40.4
-     - 35.4
-     - 28.2
-     - 44.6
+     - 40.6
+     - 34.9
+     - 27.7
+     - 45.3
    * - First-stage loads M3
-     - 26.8
-     - 23.0
-     - 19.3
-     - 28.7
+     - 26.9
+     - 22.7
+     - 18.8
+     - 29.0
    * - Cascodes M4
-     - 0.5
-     - 0.4
-     - 0.3
-     - 0.7
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
    * - Second stage M5, M6, M7, M8
-     - 15.4
-     - 14.5
-     - 11.8
-     - 15.3
+     - 14.0
+     - 13.3
+     - 10.8
+     - 13.7
    * - Miller zero resistors
-     - 2.8
-     - 2.5
-     - 2.3
-     - 2.8
+     - 3.2
+     - 2.9
+     - 2.6
+     - 3.1
    * - Array switches in hold
-     - 13.8
-     - 24.0
-     - 38.0
-     - 7.6
+     - 14.0
+     - 24.5
+     - 38.4
+     - 7.8
    * - CMFB, sense strings and the rest
-     - 0.2
-     - 0.1
-     - 0.1
-     - 0.3
+     - 1.2
+     - 1.7
+     - 1.8
+     - 1.1
 
-The first stage's part at the output is about kT (1 + gm3/gm1) / (beta Cc), so the Miller caps of 1.06 pF set it. The second stage's part is its sources' noise current above the crossover, which the 600 fF output loads and a low zero resistor hold down. The array's switches are drawn and were left as they are. The sizing calculation behind these choices, with the runs that made each step, is doc/ota_sizing.rst. The total is 2.0 dB of SNR or less against 10-bit quantization noise (225 uV) at every corner.
+The first stage's part at the output is about kT (1 + gm3/gm1) / (beta Cc), so the Miller caps of 1.06 pF set it. The second stage's part is its sources' noise current above the crossover, which the 600 fF output loads and a low zero resistor hold down. The array's switches are drawn and were left as they are. The sizing calculation behind these choices, with the runs that made each step, is doc/ota_sizing.rst. The total costs 1.7 dB of SNR or less against 10-bit quantization noise (225 uV) at every corner.
 
 Real-number model
 -----------------
@@ -467,24 +471,24 @@ Cp comes out near 1.5 pF at tt, far above the netlist's capacitance on the summi
      - ff_cold
      - Limit
    * - Model residue against the transistors, worst of 100 ramp cycles (% FS)
-     - 0.021
-     - 0.034
-     - 0.044
-     - 0.018
+     - 0.014
+     - 0.028
+     - 0.032
+     - 0.011
      - 0.1
 
 The stage bench runs the model on the transistors' input and with the element levels that the transistors applied in each cycle, so a sample that lies within a millivolt of a threshold cannot be decided differently by the two.
 
-The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -80.19 dBc, against -80.19 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.002 dB, is held to 1 dB. The model takes its settling time constant from the hold loop's closed-loop bandwidth. Taken from the crossover alone (33 MHz), it left a settling error that moved the model 2.7 dB off the closed form, while the settle bench reads the transistors settled to under 1e-5. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.2 dBc against -74.8 dBc from the closed form, 28.6 dB apart, and model_spurs fails as it must.
+The model bench checks the model's spurs at tt. With DEM frozen, element errors of +0.2, -0.1 and -0.1 % and a 0.39 V sine at 31.7 kHz (13 periods in 4096 samples), the model's third harmonic is -88.51 dBc, against -88.41 dBc from the closed form of "Analysis of Dynamic Element Matching (DEM) in Pipelined ADCs" (Section II) computed from the same static errors: each element's error and the DAC step error that finite gain, the summing node and the trim code leave. The difference, 0.108 dB, is held to 1 dB. The model takes its settling time constant from the hold loop's closed-loop bandwidth. Taken from the crossover alone (33 MHz), with the OTA before its resizing for noise, it left a settling error that moved the model 2.7 dB off the closed form, while the settle bench read the transistors settled to under 1e-5. With a comparator wired to the wrong ladder tap (planted fault subadc_wrong_tap, run by the same CI), the model's third harmonic rises to -46.3 dBc against -76.5 dBc from the closed form, 30.2 dB apart, and model_spurs fails as it must.
 
-The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In the CI run the 40 draws gave a median of 5.09 dB, so the stretch row is missed. Before the OTA's resizing for noise they gave 6.27 dB. The median follows the loaded gain error that the trim leaves: in the model alone with the new parameters, scaling the summing node's capacitance by 0.7, 0.85, 1, 1.15 and 1.3 gave 5.45, 6.19, 5.09, 4.59 and 2.50 dB (``benches/model/pool.py``, 40 draws each, outside CI). One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed and sine and the parameters of a model bench run, the first 40 being the bench's own. With the parameters of the earlier OTA their median was 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
+The model bench also draws 40 sets of unit errors at the kit's cap_cmim sigma (1 % over the square root of the area, 0.087 % per unit), trims each as production would trim it, and takes the median gain in SFDR with DEM on, which the stretch row wants to be 6 dB or more. It resets the scrambler as the scrambler's own testbench does, stops on an unknown state, and fails unless DEM on applies all six orders and frozen DEM the identity alone (design review of the finished stage, R12). In the CI run the 40 draws gave a median of 1.5 dB, so the stretch row is missed. Before the OTA's rate legs they gave 5.09 dB, and before its resizing for noise 6.27 dB. The median follows the loaded gain error that the trim leaves: in the model alone with the parameters of the resized OTA before its rate legs, scaling the summing node's capacitance by 0.7, 0.85, 1, 1.15 and 1.3 gave 5.45, 6.19, 5.09, 4.59 and 2.50 dB (``benches/model/pool.py``, 40 draws each, outside CI). One draw's gain can be anything from a few decibels of loss to 20 dB, so ``make dem-pool`` runs the model alone over 200 draws with the same seed and sine and the parameters of a model bench run, the first 40 being the bench's own. With the parameters of the earlier OTA their median was 5.19 dB, with quartiles of 1.1 and 10.4 dB, so the row's margin depends on the seed. Both figures come from the model, and the document "DEM gain over pooled draws" gives the whole spread.
 
 After trim, up to half a step (0.1 %) of DAC step error is common to every element, and DEM spreads only the element mismatch. Over the 200 pooled draws the common error has a median of 0.056 % and the rms element mismatch one of 0.041 %. The quarter of the draws with the smallest ratio of mismatch to common error gains a median of 0.5 dB, and the quarter with the largest 14.0 dB.
 
 Scrambler
 ---------
 
-The scrambler's testbench checks it against a reference model over one full LFSR period (32767 cycles), with no failure and no unknown output after reset, and each of the six orders within 0.113 % of one sixth. ``benches/flow/run.sh`` takes it through the stock OpenROAD flow with sg13g2_stdcell at the kit's slow and fast corners, with clk_logic at 20 MHz and th to pos and neg held to 1 ns.
+The scrambler's testbench checks it against a reference model over one full LFSR period (32767 cycles), with no failure and no unknown output after reset, and each of the six orders within 0.113 % of one sixth. ``benches/flow/run.sh`` takes it through the stock OpenROAD flow with sg13g2_stdcell at the kit's slow and fast corners, with clk_logic at 30 MHz and th to pos and neg held to 1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +511,7 @@ The kit's slow Liberty is characterised at 1.08 V and 125 C, beyond the stage's 
 Crossings
 ---------
 
-The crossings of supply, temperature and passives that no sign-off corner reaches are given in the crossings document. Every block holds its rows there, except that the OTA's DC gain falls to 70.2 dB at ff, 85 C and 1.14 V, below the plan's 74 dB target, and the gain after trim, which that target protects, reads 0.184 % there in the CI run against 0.3 %.
+The crossings of supply, temperature and passives that no sign-off corner reaches are given in the crossings document. That document predates the OTA's rate legs. Every block holds its rows there, except that the OTA's DC gain falls below the plan's 74 dB target for the fast process at 85 C. With the rate legs the CI run's loop bench reads 70.8 to 73.1 dB at the four corners and 66.9 dB at ff, 85 C and 1.14 V, under that target everywhere, and the gain after trim, which the target protects, reads 0.122 % at ff, 85 C and 1.14 V against 0.3 %.
 
 Curves
 ------

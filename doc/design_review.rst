@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R9, of which R7 to R9 concern the model. The review of the finished stage added R10 to R20, and a review of the plan beyond the specification (rate modes, power-down, noise, comparator offset, CI budget) added B1 to B5. The table gives each finding, its severity, the fix and what covers it now.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and fixed. A second reading of the plan added R1, and a review of the whole stage at schematic level added R2 to R9, of which R7 to R9 concern the model. The review of the finished stage added R10 to R20, and a review of the plan beyond the specification (rate modes, power-down, noise, comparator offset, CI budget) added B1 to B5. A reading of the datasheet against the current circuit added D1. The table gives each finding, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +196,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The trim search runs once a corner, the window bench reads the inputs next to each threshold, the stage benches take a 2 ns maximum step and shorter warm-ups, settle and powerup a larger charge tolerance, the model's block runs trapezoidal steps. New rows run at their binding corners.
      - The CI run's CPU time against one stage run (R20): 6.1 on 1afa487, 10.1 on d1ddc8d with the rate legs, so B5 is open again. The levers measured since: chgtol=1e-13 in the stage bench saved 16 % of its CPU and moved model_error_pct by 0.009 % FS at ss_cold; the rate decoder was cut from 36 to 26 devices; leg 0 without its gate switches would save 16 devices.
+   * - D1
+     - The datasheet's characteristics and trim tables kept figures from before the rate legs, giving code 7 where the stage trims to code 6.
+     - moderate
+     - Refilled from one clean-clone CI run, which the datasheet names.
+     - clean-clone CI run of 27dc27c

@@ -11,7 +11,7 @@ Geotrim is the front stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. It 
 
 ## Results
 
-Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit d1ddc8d (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits change only documents. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
+Every analog block is a transistor schematic, except the capacitor array, which is drawn (layout/array.py) and simulated from its extraction (capacitance only) in every bench that holds it. The scrambler runs in the loop through ngspice's d_cosim. The real-number model in model/ takes its parameters from block runs of the same corner. The figures below come from `.ci/run` on a clean clone of commit d1ddc8d (`signoff run` on signoff/array.toml and signoff/geotrim.toml), the run that CI repeats. Later commits change only documents, and a clean-clone run of 27dc27c, which the datasheet quotes, gave the same figures. Each is the worst over the corners and samples that its row names (tt, ss_hot, ss_cold and ff_cold unless the row says otherwise).
 
 | Row | Limit | Worst figure, where | Source |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## How the stage works
 
-During p1 the bottom plates of the four 200 fF units on each side track the input through transmission gates whose NMOS gates are bootstrapped (circuits/bootstrap.sp), so their resistance does not depend on the input level, and the top plates (xp, xn) are held at vcmi = 0.3 V. p1e opens the top-plate switches first, which sets the sampling instant, and lat starts the six comparators at the same moment. In p2 the fourth unit flips around the OTA, and from p2d on each DAC unit goes to VREFP/VREFN, VREFN/VREFP or VCM as the scrambler's pos and neg lines say. The residue is r = 4 vin - D Vref, read when p2e falls. The trim units sit on a bridge node behind a 3.2 fF capacitor, and a clear bit moves its unit to the other side, so the code moves the gain in both directions in 0.2 % steps (code 7 gives the jump sum closest to four here).
+During p1 the bottom plates of the four 200 fF units on each side track the input through transmission gates whose NMOS gates are bootstrapped (circuits/bootstrap.sp), so their resistance does not depend on the input level, and the top plates (xp, xn) are held at vcmi = 0.3 V. p1e opens the top-plate switches first, which sets the sampling instant, and lat starts the six comparators at the same moment. In p2 the fourth unit flips around the OTA, and from p2d on each DAC unit goes to VREFP/VREFN, VREFN/VREFP or VCM as the scrambler's pos and neg lines say. The residue is r = 4 vin - D Vref, read when p2e falls. The trim units sit on a bridge node behind a 3.2 fF capacitor, and a clear bit moves its unit to the other side, so the code moves the gain in both directions in 0.2 % steps (production trim keeps code 6 with the tt, ss and ff processes, from -0.34, -0.32 and -0.40 % at code 8, in the clean-clone run of 27dc27c).
 
 The OTA's first stage holds its own common mode through its loads, and the switched-capacitor CMFB drives half of the second stage's PMOS sources, so the output common-mode loop has a single inversion. During p1 the OTA outputs are shorted and its first-stage outputs are equalised, with their common mode reset to the level that the sense strings hold, so no cycle remembers the previous residue. At power-up a detector in the CMFB holds cmc at vcmref and the outputs at vcm until the bias carries current. On a supply ramp shorter than about 0.3 us this gives the sense caps their working charge, and the output common mode is within 20 mV of 0.6 V well before the tenth cycle. A slower ramp releases the detector early, at 0.45 to 0.59 V of supply, and the refresh caps then settle the common mode while the supply rises. After a 10 us ramp at ss_cold (`make powerup-slow`, outside CI) it was within 20 mV from 8.6 us on and 4.4 mV off at cycles 105 to 110, the same as after the 100 ns ramp.
 
