@@ -63,7 +63,7 @@ The rate pins (rate1, rate0: 5, 10, 20 and 30 MS/s) and the power-down pin pd ha
 | wakeup (ss_cold) | 2 us | 0.53 us (CI: 0.53 us); 0.23 to 0.38 us at the other corners | powerdown bench, 9cae1b4 |
 | decision_slack (30 MS/s, ff_cold and ss_cold) | 0.3 ns | 0.48 ns at ff_cold, 0.98 ns at ss_cold (the same in CI) | timing bench, 9cae1b4 |
 
-Six planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs), a spare code that the scrambler does not skip (scrambler_bench) and the bias core's power-down pull-downs unwired (powerdown_current). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). signoff/array.toml ended in SIGNOFF PASS and signoff/geotrim.toml in SIGNOFF OPEN, with one open item in `signoff/pending`, which CI prints: settling_30msps reads 0.159 % FS at ss_cold, and its run at ss_hot is void because the output common mode is 25 mV off at the reads, after three recorded attempts (doc/records). The stretch row settling_20msps is now met (0.024 % at ss_cold with the 20 MS/s rate code), and dem_sfdr_gain is missed at 1.5 dB: its median follows the gain error that the trim leaves, which moved with the hold loop when the OTA took its rate legs (5.09 dB before, 6.27 dB before the resizing for noise). The comparators' threshold sigma, which CI prints with `make comparator-stats`, is 4.7 mV at tt, 4.3 mV at ss_cold and 4.7 mV at ss_hot, against the plan's 6 mV.
+Six planted faults are caught: a bias start-up device wired to the wrong node (startup_current), the loop bench's feedback crossed (phase_margin), the array's feedback vias left out (LVS of signoff/array.toml), a comparator on the wrong ladder tap (model_spurs), a spare code that the scrambler does not skip (scrambler_bench) and the bias core's power-down pull-downs unwired (powerdown_current). Three more layout slips in signoff/array.toml are caught by the placement and unit rows (the row in netlist order, the end dummies left out, the summing-node bands cut short). signoff/array.toml ended in SIGNOFF PASS and signoff/geotrim.toml in SIGNOFF OPEN, with one open item in `signoff/pending`, which CI prints: settling_30msps reads 0.159 % FS at ss_cold, and its run at ss_hot is void because the output common mode is 25 mV off at the reads, after three recorded attempts (doc/records). `signoff/pending` also lists the drawn OTA, comparator and bootstrap of the plan's last step, which are not built yet (rows of the project's own, with no colon in their keys, which `signoff` does not judge). The stretch row settling_20msps is now met (0.024 % at ss_cold with the 20 MS/s rate code), and dem_sfdr_gain is missed at 1.5 dB: its median follows the gain error that the trim leaves, which moved with the hold loop when the OTA took its rate legs (5.09 dB before, 6.27 dB before the resizing for noise). The comparators' threshold sigma, which CI prints with `make comparator-stats`, is 4.7 mV at tt, 4.3 mV at ss_cold and 4.7 mV at ss_hot, against the plan's 6 mV.
 
 The datasheet (doc/datasheet.rst) gives every figure by corner, with the gain before and after trim, the noise estimate with its shares by device group and the curves. doc/ota_sizing.rst sizes the OTA for noise, settling at the fastest rate and power. The crossings of supply, temperature and passives that no sign-off corner reaches are in doc/crossings.rst.
 
